@@ -1,0 +1,36 @@
+.control
+* no transient operating point, so a failed bias stops the deck
+optran 1 1 1 0 0 0
+
+* notch of the source-node impedance at every code
+set step = 0
+set best = -1
+set bestdist = 1e12
+set previous = 1e12
+while $step < 8
+  alterparam code = $step
+  reset
+  ac lin 71 0.9e9 1.6e9
+  let ratio = mag((v(xdut.x_p)-v(xdut.x_n))/(v(xdut.xgm.g_p)-v(xdut.xgm.g_n)-v(ls_p)+v(ls_n)))
+  let slope = deriv(ratio)
+  meas ac zero when slope=0 rise=1
+  if zero > $previous * 0.995
+    echo "Error: notch code $step does not lower the zero below $previous Hz"
+  end
+  let distance = abs(zero - 1.2e9)
+  if distance < $bestdist
+    set bestdist = "$&distance"
+    set best = $step
+    set bestzero = "$&zero"
+  end
+  set previous = "$&zero"
+  let next = $step + 1
+  set step = "$&next"
+end
+
+* the code whose zero lies nearest the image
+let code = $best
+let notch_mhz = $bestzero / 1e6
+print code notch_mhz
+alterparam code = $best
+.endc

@@ -1,0 +1,37 @@
+.include murmix_gm.sp
+.include murmix_quad.sp
+.include murmix_notch.sp
+.include murmix_bleed.sp
+.include murmix_ifout.sp
+.include murmix_bias.sp
+
+.subckt murmix vdd vss iref rf_p rf_n ls_p ls_n lf_p lf_n lo_p lo_n ln_p ln_n code0 code1 code2 if_p if_n
+Xgm rf_p rf_n ls_p ls_n lf_p lf_n x_p x_n vb_gm vbn vss murmix_gm
+Xquad x_p x_n lo_p lo_n vb_lo o_p o_n vss murmix_quad
+Xnotch x_p x_n ln_p ln_n code0 code1 code2 vdd vss murmix_notch
+Xbleed vdd x_p x_n vbp murmix_bleed
+Xifout vdd o_p o_n if_p if_n vbn vss murmix_ifout
+Xbias vdd iref vbn vbp vb_gm vb_lo vss murmix_bias
+
+* estimated wire loads until layout
+Cw_x_p x_p vss 25f
+Cw_x_n x_n vss 25f
+Cw_o_p o_p vss 15f
+Cw_o_n o_n vss 15f
+Cw_ln_p ln_p vss 30f
+Cw_ln_n ln_n vss 30f
+Cw_ls_p ls_p vss 20f
+Cw_ls_n ls_n vss 20f
+Cw_lf_p lf_p vss 20f
+Cw_lf_n lf_n vss 20f
+Cw_rf_p rf_p vss 20f
+Cw_rf_n rf_n vss 20f
+Cw_lo_p lo_p vss 20f
+Cw_lo_n lo_n vss 20f
+Cw_if_p if_p vss 15f
+Cw_if_n if_n vss 15f
+Cw_vb_gm vb_gm vss 10f
+Cw_vb_lo vb_lo vss 10f
+Cw_vbn vbn vss 10f
+Cw_vbp vbp vdd 10f
+.ends murmix

@@ -1,0 +1,22 @@
+.subckt murmix_ifout vdd o_p o_n if_p if_n vbn vss
+
+* loads, about 450 ohm
+XRl_p vdd o_p vss sky130_fd_pr__res_high_po w=2.85 l=3
+XRl_n vdd o_n vss sky130_fd_pr__res_high_po w=2.85 l=3
+
+* first pole with the quad's drains
+XCl_p o_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCl_n o_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* second pole ahead of the followers
+XRf_p o_p f_p vss sky130_fd_pr__res_high_po w=2.85 l=3.2
+XRf_n o_n f_n vss sky130_fd_pr__res_high_po w=2.85 l=3.2
+XCf_p f_p vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCf_n f_n vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* followers, 0.5 mA each
+XM1 vdd f_p if_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XM2 vdd f_n if_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XM3 if_p vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+XM4 if_n vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+.ends murmix_ifout
