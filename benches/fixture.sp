@@ -2,8 +2,8 @@
 .include parts.sp
 
 .param vdd=1.8
-.param frf=2e9 arf=14.142m flo=1.6e9 alo=0.4472 code=3
-.param lgate=11n lsrc=1n lnotch=8n
+.param frf=2e9 arf=14.142m flo=1.6e9 alo=0.4472 code=3 kick=0
+.param lgate=15n lsrc=0.8n lnotch=8n
 
 * supply, reference and code drivers
 Vdd vdd 0 {vdd}
@@ -13,8 +13,13 @@ Vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vc2 code2 0 {vdd*floor(code/4)}
 
 * rf: -30 dBm available from 50 ohm a leg, antiphase
-Vrf_p sp 0 dc 0 ac 0.5 sin(0 {arf} {frf})
-Vrf_n sn 0 dc 0 ac 0.5 180 sin(0 {-arf} {frf})
+Vrf_p sp cm dc 0 ac 0.5 sin(0 {arf} {frf})
+Vrf_n sn cm dc 0 ac 0.5 180 sin(0 {-arf} {frf})
+
+* common-mode kick under both legs, idle unless a bench sets kick
+Vkick cm 0 dc 0 pulse(0 {kick} 5n 20p 20p 100p 1)
+
+* source resistance and gate coils
 Rrf_p sp in_p 50
 Rrf_n sn in_n 50
 Xlg_p in_p rf_p coil l={lgate}

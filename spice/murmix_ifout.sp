@@ -5,14 +5,14 @@ XRl_p vdd o_p vss sky130_fd_pr__res_high_po w=2.85 l=3
 XRl_n vdd o_n vss sky130_fd_pr__res_high_po w=2.85 l=3
 
 * first pole with the quad's drains
-XCl_p o_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCl_n o_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCl_p o_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCl_n o_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * second pole ahead of the followers
-XRf_p o_p f_p vss sky130_fd_pr__res_high_po w=2.85 l=3.2
-XRf_n o_n f_n vss sky130_fd_pr__res_high_po w=2.85 l=3.2
-XCf_p f_p vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCf_n f_n vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XRf_p o_p f_p vss sky130_fd_pr__res_high_po w=0.69 l=2
+XRf_n o_n f_n vss sky130_fd_pr__res_high_po w=0.69 l=2
+XCf_p f_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCf_n f_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * followers, 0.5 mA each
 XM1 vdd f_p if_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74

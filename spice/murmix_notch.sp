@@ -4,8 +4,8 @@
 XCb ln_p ln_n sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * fixed end capacitors
-XCe_p x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=35.7 l=35.7
-XCe_n x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=35.7 l=35.7
+XCe_p x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XCe_n x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * bank, binary from 0.18 pF
 XCk0_p x_p s0_p sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
