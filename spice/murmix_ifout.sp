@@ -1,6 +1,6 @@
 .subckt murmix_ifout vdd o_p o_n if_p if_n vbn vss
 
-* loads, about 450 ohm
+* loads, about 480 ohm
 XRl_p vdd o_p vss sky130_fd_pr__res_high_po w=2.85 l=3
 XRl_n vdd o_n vss sky130_fd_pr__res_high_po w=2.85 l=3
 
