@@ -11,7 +11,7 @@ S11 was -3.9 dB at tt with the first coil values, Lg of 11 nH and Ls of 1 nH. Th
 IF bandwidth
 ------------
 
-The first IF stage read 404 MHz at ss_hot against the 500 MHz row. A 500 ohm, 240 fF second section loaded the first pole, and the quad's drains, the wiring and the follower add about 160 fF to each load node. The second section was scaled up in impedance (about 1.2 kohm and 53 fF) and the load capacitor reduced to 130 fF, which gives 554 MHz at ss_hot while keeping about 7 dB more attenuation at 1.6 GHz than at 400 MHz.
+The first IF stage read 404 MHz at ss_hot against the 500 MHz row. A 500 ohm, 240 fF second section loaded the first pole, and the quad's drains, the wiring and the follower add about 160 fF to each load node. The second section was scaled up in impedance (about 1.2 kohm and 53 fF) and the load capacitor reduced to 130 fF, which gave 554 MHz at ss_hot while keeping about 7 dB more attenuation at 1.6 GHz than at 400 MHz. With the matched input described above it reads 586 MHz (``signoff sim signoff/murmix.toml ifband --corner ss_hot``).
 
 Bank centre
 -----------
@@ -54,3 +54,5 @@ noise          tt          5.2 s
 cmkick         tt          13 s
 share          tt          2.8 s
 =============  ==========  =========
+
+The whole ``.ci/run`` on a clean clone (pytest, then ``signoff run signoff/murmix.toml`` over every row and corner, 30 mismatch samples included) took 53 s of wall time and 270 s of CPU on 8 cores. It was not run on 2 cores; from its CPU time it would take about 2.5 minutes there.

@@ -43,7 +43,7 @@ Figures below are schematic figures with estimated wire loads, made by the comma
      - About 110 whole-circuit transients could pass 240 core-minutes.
      - serious
      - At most 2 CPU minutes a whole-circuit transient, a read window that starts once the IF line has settled, and short rows on each drawn block alone.
-     - Timed: one 60 ns whole-circuit transient takes 3.1 s of analysis. The CPU time of each bench is in the design notes.
+     - Timed: one 60 ns whole-circuit transient takes 3.1 s of analysis. The CPU time of each bench and of the whole CI run (53 s on 8 cores, 270 s of CPU) is in the design notes.
    * - R7
      - The gain budget left out the Miller term, the RF shunt and the IF roll-off at ss_hot.
      - minor

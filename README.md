@@ -31,7 +31,7 @@ Schematic with estimated wire loads, tt, 1.8 V, 27 C. The notch trim picked code
 | Power | 6.42 mW | at most 13 mW | `make sim` | schematic | met |
 | Worst S11, 1.9 to 2.1 GHz | -10.7 dB | at most -7 dB | `signoff sim signoff/murmix.toml s11 --corner tt` | schematic | met |
 | LO line below IF, worst of 30 mismatch samples | 37.4 dB | at least 30 dB | `signoff sim signoff/murmix.toml loleak` | schematic | met |
-| IF -3 dB bandwidth (row judged at ss_hot) | 554 MHz at ss_hot | at least 500 MHz | `signoff sim signoff/murmix.toml ifband --corner ss_hot` | schematic | met |
+| IF -3 dB bandwidth (row judged at ss_hot) | 586 MHz at ss_hot | at least 500 MHz | `signoff sim signoff/murmix.toml ifband --corner ss_hot` | schematic | met |
 | SSB noise figure, an estimate from .noise | 8.3 dB | at most 12 dB (stretch) | `signoff sim signoff/murmix.toml noise --corner tt` | schematic | met |
 | Model gain against transistors | none yet | within 1 dB | | model | pending |
 
