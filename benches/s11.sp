@@ -11,15 +11,11 @@ while $step < 8
   ac lin 21 1.9e9 2.1e9
   let s11 = db(2*(v(in_p)-v(in_n))/(v(sp)-v(sn)) - 1)
   meas ac s11_code{$step}_db max s11
+  if $step = $best
+    meas ac s11_max_db max s11
+  end
   let next = $step + 1
   set step = "$&next"
 end
-
-* trimmed code
-alterparam code = $best
-reset
-ac lin 21 1.9e9 2.1e9
-let s11 = db(2*(v(in_p)-v(in_n))/(v(sp)-v(sn)) - 1)
-meas ac s11_max_db max s11
 .endc
 .end
