@@ -2,7 +2,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/murmix.toml
 PYTHON := python3
 
-.PHONY: all sim test deps pytest signoff share cases
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/murmix_*.tcl))
+
+.PHONY: all sim test deps pytest layout signoff share cases
 
 all: test
 
@@ -13,12 +16,19 @@ deps:
 sim: deps
 	signoff sim $(MAIN) conversion --corner tt
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# each script writes its cell into the folder it runs in
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null
+
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # recorded runs
