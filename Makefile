@@ -33,7 +33,7 @@ signoff: layout
 
 # recorded runs
 share:
-	signoff sim $(MAIN) share --corner tt,ss_cold
+	signoff sim $(MAIN) share --corner tt,ss_cold --schematic
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -12,7 +12,7 @@ Vc0 code0 0 {vdd*(code-2*floor(code/2))}
 Vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vc2 code2 0 {vdd*floor(code/4)}
 
-* rf: -30 dBm available from 50 ohm a leg, antiphase
+* rf: -30 dBm available differentially, from 50 ohm a leg (-33 dBm a leg)
 Vrf_p sp cm dc 0 ac 0.5 sin(0 {arf} {frf})
 Vrf_n sn cm dc 0 ac 0.5 180 sin(0 {-arf} {frf})
 
@@ -25,7 +25,7 @@ Rrf_n sn in_n 50
 Xlg_p in_p rf_p coil l={lgate}
 Xlg_n in_n rf_n coil l={lgate}
 
-* lo: 0 dBm from 50 ohm a leg
+* lo: 0 dBm available differentially, from 50 ohm a leg
 Vlo_p tp 0 dc 0 sin(0 {alo} {flo})
 Vlo_n tn 0 dc 0 sin(0 {-alo} {flo})
 Rlo_p tp lo_p 50

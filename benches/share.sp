@@ -2,7 +2,9 @@
 * the lo pins are ac coupled, so the deck holds the quad in one state by current into
 * its gates (about the lo peak across the 10k bias resistors), and shorts the if nodes
 * for ac through sense sources. the pair's current is taken as gm times its gate-source
-* voltage, which leaves out the few per cent through cgd.
+* voltage, which leaves out the few per cent through cgd. the @m probe of gm names
+* a schematic device, so the bench runs only with --schematic once the
+* transconductor is drawn and extracted.
 .include fixture.sp
 .include trim.sp
 

@@ -4,8 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .raw import read_plot
-from .spectrum import read_lines
+from .fourier import check_settled, read_tables
 
 IF_HZ = 400e6
 
@@ -35,36 +34,39 @@ def check_log(folder: Path, name: str = "run.log") -> None:
         raise BenchError(f"{log}: the operating point converged only by ngspice's transient fallback")
 
 
-def differential(plot, positive: str, negative: str) -> np.ndarray:
-    return np.real(plot[positive]) - np.real(plot[negative])
-
-
 class ToneRun:
-    """One transient with a single rf tone: its if lines, available voltage and supply power."""
+    """One transient with a single rf tone, read from the Fourier tables of the run's log.
 
-    def __init__(self, path: Path, tone_hz: float, wanted_hz: float = IF_HZ, start: float | None = None):
-        plot = read_plot(path, "tran")
-        time = plot.scale.real
-        self.path = path
-        self.output = read_lines(time, differential(plot, "v(if_p)", "v(if_n)"), wanted_hz, start=start)
-        source = read_lines(time, differential(plot, "v(sp)", "v(sn)"), tone_hz, start=self.output.start)
-        # half the differential emf reaches a matched load
-        self.available = source.amplitude(tone_hz) / 2
-        power = np.real(plot["v(vdd)"]) * -np.real(plot["i(vdd)"])
-        self.power = window_mean(time, power, self.output.start, self.output.stop)
+    The deck prints tables for if_TAG (differential output), source_TAG (differential
+    source), power_TAG (supply and reference power) over the last period, and early_TAG
+    (differential output) over an earlier period.
+    """
+
+    def __init__(self, tables: dict, tag: str, tone_hz: float, wanted_hz: float = IF_HZ):
+        self.tag = tag
         self.wanted_hz = wanted_hz
+        self.output = table(tables, f"if_{tag}")
+        self.drift_db = check_settled(self.output, table(tables, f"early_{tag}"), wanted_hz)
+        # half the differential emf reaches a matched load
+        self.available = table(tables, f"source_{tag}").amplitude(tone_hz) / 2
+        self.power = table(tables, f"power_{tag}").mean
 
     @property
     def gain_db(self) -> float:
         return 20 * np.log10(self.output.amplitude(self.wanted_hz) / self.available)
 
 
-def window_mean(time, values, start: float, stop: float, points: int = 20000) -> float:
-    """Mean over a window, from the record resampled onto a uniform grid."""
-    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
-        raise BenchError(f"window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the record")
-    instants = np.linspace(start, stop, points, endpoint=False)
-    return float(np.mean(np.interp(instants, time, values)))
+def table(tables: dict, name: str):
+    if name not in tables:
+        raise BenchError(f"the log holds no Fourier table for {name}")
+    return tables[name]
+
+
+def log_tables(folder: Path, name: str = "run.log") -> dict:
+    log = folder / name
+    if not log.is_file():
+        raise BenchError(f"{log} is missing")
+    return read_tables(log.read_text(errors="replace"), str(log))
 
 
 def figures(values: dict) -> None:

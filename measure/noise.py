@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from .bench import BenchError, ToneRun, main
+from .bench import BenchError, ToneRun, log_tables, main
 from .raw import read_plot
 
 BOLTZMANN = 1.380649e-23
@@ -30,7 +30,7 @@ def measure(folder):
         raise BenchError("ifstage.raw holds no quad or if-stage noise contribution")
     stage_noise = sum(density(stage, name) ** 2 for name in names)
 
-    gain = 10 ** (ToneRun(folder / "rf.raw", 2.0e9).gain_db / 20)
+    gain = 10 ** (ToneRun(log_tables(folder), "2000", 2.0e9).gain_db / 20)
     stage_factor = stage_noise / (gain ** 2 * BOLTZMANN * kelvin * SOURCE_OHM)
 
     ssb = 2 * front_factor + stage_factor

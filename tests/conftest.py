@@ -16,7 +16,7 @@ def cases():
 
 @pytest.fixture
 def ngspice(tmp_path):
-    """Run a deck in batch mode in tmp_path and return that folder."""
+    """Run a deck in batch mode in tmp_path and return that folder, with its output in run.log."""
     program = shutil.which("ngspice")
     assert program, "ngspice is not on PATH"
 
@@ -25,6 +25,7 @@ def ngspice(tmp_path):
         result = subprocess.run([program, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
                                 text=True, timeout=120)
         assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+        (tmp_path / "run.log").write_text(result.stdout + result.stderr)
         return tmp_path
 
     return run

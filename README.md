@@ -59,7 +59,7 @@ Both install the pinned Python packages of requirements.txt first. `.ci/run` als
 | rf_p, rf_n | input | RF after the off-core gate coils |
 | ls_p, ls_n | inout | transconductor sources, to the degeneration coils |
 | lf_p, lf_n | inout | degeneration coil feet, to the sinks |
-| lo_p, lo_n | input | LO, 0 dBm from 50 ohm a leg |
+| lo_p, lo_n | input | LO, 0 dBm available differentially from 50 ohm a leg (-3 dBm a leg) |
 | ln_p, ln_n | inout | notch coil terminals |
 | code0, code1, code2 | input | static notch code, 1.8 V CMOS, code 0 is the highest zero |
 | if_p, if_n | output | buffered IF, 200 fF load each |
