@@ -5,7 +5,7 @@ PYTHON := python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/murmix_*.tcl))
 
-.PHONY: all sim test deps pytest layout signoff share cases
+.PHONY: all sim test deps pytest layout signoff codesweep share cases
 
 all: test
 
@@ -32,6 +32,9 @@ signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # recorded runs
+codesweep:
+	signoff sim $(MAIN) codesweep --corner tt,ss_cold,ss_hot,ff_cold
+
 share:
 	signoff sim $(MAIN) share --corner tt,ss_cold --schematic
 

@@ -2,7 +2,10 @@
 * no transient operating point, so a failed bias stops the deck
 optran 1 1 1 0 0 0
 
-* notch of the source-node impedance at every code
+* notch of the source-node impedance at every code. the target is 1.255 GHz, not
+* the image, because the quad also carries the image to 2.0 GHz at the source
+* nodes (3.2 - 1.2 GHz), which a frozen-quad ac run cannot see. the transient
+* code sweep (make codesweep) puts the best rejection there at every corner.
 set step = 0
 set best = -1
 set bestdist = 1e12
@@ -17,7 +20,7 @@ while $step < 8
   if zero > $previous * 0.995
     echo "Error: notch code $step does not lower the zero below $previous Hz"
   end
-  let distance = abs(zero - 1.2e9)
+  let distance = abs(zero - 1.255e9)
   if distance < $bestdist
     set bestdist = "$&distance"
     set best = $step
@@ -28,7 +31,7 @@ while $step < 8
   set step = "$&next"
 end
 
-* the code whose zero lies nearest the image
+* the code whose zero lies nearest the target
 let code = $best
 let notch_mhz = $bestzero / 1e6
 print code notch_mhz

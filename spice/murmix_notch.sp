@@ -3,25 +3,25 @@
 * pole capacitor across the coil, sets the pole near 2.3 GHz at every code
 XCb ln_p ln_n sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
-* fixed end capacitors
-XCe_p x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-XCe_n x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* fixed end capacitors, 1.7 pF, with the bank centred on the trim target at every corner
+XCe_p x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCe_n x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* bank, binary from 0.18 pF
-XCk0_p x_p s0_p sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
-XCk1_p x_p s1_p sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
-XCk2_p x_p s2_p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XCk0_n x_n s0_n sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
-XCk1_n x_n s1_n sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
-XCk2_n x_n s2_n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* bank, binary from 0.2 pF, about 3 % of zero a step and 20 % in all for the mim spread
+XCk0_p x_p s0_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCk1_p x_p s1_p sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+XCk2_p x_p s2_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCk0_n x_n s0_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCk1_n x_n s1_n sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+XCk2_n x_n s2_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* switches on the coil side, scaled with their capacitor for equal rc
-XMk0_p s0_p on0 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMk1_p s1_p on1 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMk2_p s2_p on2 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMk0_n s0_n on0 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMk1_n s1_n on1 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMk2_n s2_n on2 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* switches on the coil side, scaled with their capacitor; their on-resistance sets the notch depth
+XMk0_p s0_p on0 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMk1_p s1_p on1 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMk2_p s2_p on2 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=94.22
+XMk0_n s0_n on0 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMk1_n s1_n on1 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMk2_n s2_n on2 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=94.22
 
 * off switches see their drain at vdd, which halves the junction capacitance
 XRk0_p off0 s0_p vss sky130_fd_pr__res_high_po w=0.35 l=20
