@@ -1,0 +1,22 @@
+import numpy as np
+
+from .bench import log_tables, main, table
+from .fourier import check_settled
+
+IF_HZ = 400e6
+RF_HZ = 2.0e9
+
+
+def measure(folder):
+    tables = log_tables(folder)
+    output = table(tables, "if_quad")
+    drift = check_settled(output, table(tables, "early_quad"), IF_HZ)
+    rf = table(tables, "rf_quad").amplitude(RF_HZ)
+    return {
+        "commutation_db": 20 * np.log10(output.amplitude(IF_HZ) / rf),
+        "drift_db": drift,
+    }
+
+
+if __name__ == "__main__":
+    main(measure)
