@@ -50,7 +50,7 @@ set yr -12.9
 set tracks {
     body {o_p 1.95 x_p 0.65 x_n -0.65 o_n -1.95}
     above {gl_p 3.75 gl_n 4.45}
-    below {gl_n -3.75 gl_p -4.45}
+    below {gl_p -3.75 gl_n -4.45}
 }
 proc track {side net} {
     global tracks yr
