@@ -5,7 +5,7 @@ PYTHON := python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/murmix_*.tcl))
 
-.PHONY: all sim test deps pytest layout signoff records codesweep crossings mismatch lolevel lowave ifcap30 share cases
+.PHONY: all sim test deps pytest layout signoff records codesweep crossings mismatch lolevel lowave ifcap30 share plots cases
 
 all: test
 
@@ -62,6 +62,10 @@ ifcap30: layout
 
 share:
 	signoff sim $(MAIN) share --corner tt,ss_cold --schematic
+
+# layout pictures for the documents, through the klayout module
+plots: layout
+	$(PYTHON_EXE) doc/layout_png.py $(DRAWN)
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
