@@ -13,7 +13,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # conversion bench at the typical corner
-sim: deps
+sim: deps layout
 	signoff sim $(MAIN) conversion --corner tt
 
 test: pytest layout signoff

@@ -1,4 +1,5 @@
 * murmix code sweep: image rejection by transient at every notch code, beside the trim's choice
+* 80 ns, since the image line at the edge codes settles more slowly than at the trimmed one
 .include fixture.sp
 .include trim.sp
 .options method=gear
@@ -13,13 +14,13 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam frf = {$tone}e6
     reset
     save v(if_p) v(if_n) v(sp) v(sn) v(vdd) i(vdd)
-    tran 5p 60n 0 5p
+    tran 5p 80n 0 5p
     let if_{$code}_{$tone} = v(if_p) - v(if_n)
     let source_{$code}_{$tone} = v(sp) - v(sn)
     let power_{$code}_{$tone} = -v(vdd) * i(vdd)
     fourier 200e6 if_{$code}_{$tone} source_{$code}_{$tone} power_{$code}_{$tone}
-    let cut-tstart = 44n
-    let cut-tstop = 50n
+    let cut-tstart = 64n
+    let cut-tstop = 70n
     cutout
     let early_{$code}_{$tone} = v(if_p) - v(if_n)
     fourier 200e6 early_{$code}_{$tone}

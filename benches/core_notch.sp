@@ -25,13 +25,13 @@ Xln ln_p ln_n coil l=8n
 optran 1 1 1 0 0 0
 alterparam code = 0
 reset
-ac lin 141 1.0e9 1.7e9
+ac lin 241 1.0e9 2.2e9
 let slope = deriv(mag(v(x_p) - v(x_n)))
 meas ac zero_top when slope=0 rise=1
 set top = "$&zero_top"
 alterparam code = 7
 reset
-ac lin 141 1.0e9 1.7e9
+ac lin 241 1.0e9 2.2e9
 let slope = deriv(mag(v(x_p) - v(x_n)))
 meas ac zero_bottom when slope=0 rise=1
 let zero_top_mhz = $top / 1e6

@@ -1,6 +1,6 @@
 # fixed end capacitors, one per side
-set end_p 28.8
-set end_n 28.8
+set end_p 29.4
+set end_n 29.4
 
 # bank units and switch fingers, bit 0 to bit 2
 set bank_unit {10 14.1 20}

@@ -13,25 +13,25 @@ Xbleed vdd x_p x_n vbp murmix_bleed
 Xifout vdd o_p o_n if_p if_n vbn vss murmix_ifout
 Xbias vdd iref vbn vbp vb_gm vb_lo vss murmix_bias
 
-* estimated wire loads until layout
-Cw_x_p x_p vss 25f
-Cw_x_n x_n vss 25f
-Cw_o_p o_p vss 15f
-Cw_o_n o_n vss 15f
-Cw_ln_p ln_p vss 30f
-Cw_ln_n ln_n vss 30f
-Cw_ls_p ls_p vss 20f
-Cw_ls_n ls_n vss 20f
-Cw_lf_p lf_p vss 20f
-Cw_lf_n lf_n vss 20f
-Cw_rf_p rf_p vss 20f
-Cw_rf_n rf_n vss 20f
-Cw_lo_p lo_p vss 20f
-Cw_lo_n lo_n vss 20f
-Cw_if_p if_p vss 15f
-Cw_if_n if_n vss 15f
-Cw_vb_gm vb_gm vss 10f
-Cw_vb_lo vb_lo vss 10f
-Cw_vbn vbn vss 10f
-Cw_vbp vbp vdd 10f
+* wires between the blocks, from the floorplan at 0.1 fF/um
+Cw_x_p x_p vss 19f
+Cw_x_n x_n vss 19f
+Cw_o_p o_p vss 6f
+Cw_o_n o_n vss 6f
+Cw_ln_p ln_p vss 6f
+Cw_ln_n ln_n vss 6f
+Cw_ls_p ls_p vss 11f
+Cw_ls_n ls_n vss 11f
+Cw_lf_p lf_p vss 2f
+Cw_lf_n lf_n vss 2f
+Cw_rf_p rf_p vss 2f
+Cw_rf_n rf_n vss 2f
+Cw_lo_p lo_p vss 6f
+Cw_lo_n lo_n vss 6f
+Cw_if_p if_p vss 4f
+Cw_if_n if_n vss 4f
+Cw_vb_gm vb_gm vss 14f
+Cw_vb_lo vb_lo vss 4f
+Cw_vbn vbn vss 30f
+Cw_vbp vbp vdd 3f
 .ends murmix

@@ -3,9 +3,9 @@
 * pole capacitor across the coil, sets the pole near 2.3 GHz at every code
 XCb ln_p ln_n sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
-* fixed end capacitors, 1.8 pF, with the bank centred on the trim target at every corner
-XCe_p x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-XCe_n x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+* fixed end capacitors, 1.75 pF, with the bank centred on the trim target at every corner
+XCe_p x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCe_n x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 * bank, binary from 0.2 pF, about 3 % of zero a step and 20 % in all for the mim spread
 XCk0_p x_p s0_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
