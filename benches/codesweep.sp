@@ -1,5 +1,4 @@
 * murmix code sweep: image rejection by transient at every notch code, beside the trim's choice
-* 80 ns, since the image line at the edge codes settles more slowly than at the trimmed one
 .include fixture.sp
 .include trim.sp
 .options method=gear

@@ -12,15 +12,15 @@ foreach lo 1800 1600 1400 1200
   alterparam flo = {$lo}e6
   reset
   save v(if_p) v(if_n) v(sp) v(sn) v(vdd) i(vdd)
-  tran 5p 60n 0 5p
+  tran 5p 80n 0 5p
 
   * last period, then the one that ends 10 ns earlier
   let if_{$lo} = v(if_p) - v(if_n)
   let source_{$lo} = v(sp) - v(sn)
   let power_{$lo} = -v(vdd) * i(vdd)
   fourier 200e6 if_{$lo} source_{$lo} power_{$lo}
-  let cut-tstart = 44n
-  let cut-tstop = 50n
+  let cut-tstart = 64n
+  let cut-tstop = 70n
   cutout
   let early_{$lo} = v(if_p) - v(if_n)
   fourier 200e6 early_{$lo}

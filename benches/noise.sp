@@ -20,13 +20,13 @@ write ifstage.raw all
 set nfreqs=11
 set fourgridsize=4096
 save v(if_p) v(if_n) v(sp) v(sn) v(vdd) i(vdd)
-tran 5p 60n 0 5p
+tran 5p 80n 0 5p
 let if_2000 = v(if_p) - v(if_n)
 let source_2000 = v(sp) - v(sn)
 let power_2000 = -v(vdd) * i(vdd)
 fourier 200e6 if_2000 source_2000 power_2000
-let cut-tstart = 44n
-let cut-tstop = 50n
+let cut-tstart = 64n
+let cut-tstop = 70n
 cutout
 let early_2000 = v(if_p) - v(if_n)
 fourier 200e6 early_2000

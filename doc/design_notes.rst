@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note gives a failure met while the first-cut circuit was brought up, its cause and its fix. Figures are schematic figures with estimated wire loads.
+Each note gives a failure met while the circuit was brought up or drawn, its cause and its fix. Figures of the first cut are schematic figures with estimated wire loads. Later notes say whether a figure is schematic or extracted.
 
 Input match
 -----------
@@ -56,3 +56,43 @@ share          tt          2.8 s
 =============  ==========  =========
 
 The whole ``.ci/run`` on a clean clone (pytest, then ``signoff run signoff/murmix.toml`` over every row and corner, 30 mismatch samples included) took 53 s of wall time and 270 s of CPU on 8 cores. It was not run on 2 cores; from its CPU time it would take about 2.5 minutes there.
+
+Trim target
+-----------
+
+The first trim took the code whose AC zero lay nearest the image. A transient sweep of all eight codes (``make codesweep``, schematic) found the best image rejection elsewhere: at code 1 at tt (17.1 dB, where the trim took code 3 at 16.6 dB), at code 0 at both slow corners, which is the edge of the bank, and at code 4 at ff_cold (15.8 against 15.4 dB). With the image tone alone the source nodes also carry a 2.0 GHz line, because the quad's commutation at twice the LO moves the image to 3.2 - 1.2 = 2.0 GHz, where the branch resonates the source nodes. A frozen-quad AC run cannot see that path. The short AC run was kept and aimed at the zero where the transient sweep finds the best rejection, 1.255 GHz on the schematic. On the extracted core the larger source-node capacitance moved that zero to about 1.23 GHz at every corner, and the target was moved with it. The extracted sweep puts the trimmed code within 0.08 dB of the best at every corner (see the records).
+
+Bank range
+----------
+
+The best zero at the slow corners lay above the highest zero of the first bank (1.24 GHz). The bank was widened and recentred: end capacitors from 2.31 pF to one 29.4 um MIM a side (1.75 pF), bank units from 9.5, 13.4 and 19 um to 10, 14.1 and 20 um. With the switches widened by only 25 % the peak rejection fell by 0.5 dB at tt, because the switches' on-resistance now carries more of the branch current near the trimmed code. Doubling the switches to 20, 40 and 80 um recovered 0.25 dB at tt and 0.3 dB at ff_cold. The notch block's own rows (notch_top and notch_bottom) then showed the lowest zero at ff_cold 3 MHz short of its bound with 29 um end capacitors, and the extraction moved every zero down by about 3 %. The end capacitors were set on the extracted notch, so that the bank reaches more than one 3 % step beyond the target both ways at every corner.
+
+End-capacitor slip absorbed by the bank
+---------------------------------------
+
+The planned circuit fault enters one end capacitor's fixed MIM at a tenth of its area. With the widened bank the trim moves to code 7 at tt and ff_cold and code 6 at the slow corners, and image rejection stays at 12.3 to 13.7 dB, above its 10 dB limit. The design was not narrowed to make the fault visible there. The slip is caught by the project's trim_range row on the whole circuit (the trim reaches the edge of the bank) and by notch_bottom on the drawn notch, and the image_rejection entry stays listed as a miss. The first AC sweeps ended at 1.6 and 1.7 GHz, so with the slip the trim and the notch bench found no zero at all and stopped with an error. Both now sweep to 2.2 GHz, and the misplaced zeros are measured.
+
+LO coupling in the drawn quad
+-----------------------------
+
+With the quad extracted, the 1.6 GHz line at the IF output rose from 56 to 43 dB below the 400 MHz line at tt. The gate tracks ran in the order gl_p, gl_n above the switch row and gl_n, gl_p below it, so o_p lay next to gl_p and o_n next to gl_n, and the LO reached the outputs differentially (1.47 fF of net coupling). The tracks now run in the same order on both sides, so both outputs see the same gate next to them. The net coupling fell to 0.44 fF and the margin returned to 52 dB.
+
+Input match after extraction
+----------------------------
+
+With the transconductor extracted, S11 at tt rose from -11.4 to -8.9 dB and gain fell by 1.1 dB. The DC blocks' bottom plates and the gate wiring put about 50 fF from each gate to ground, which moves the input resonance. Placing the bottom plates on the RF side did not help. The off-core gate coil was lowered from 15 to 13.5 nH, which gives -14 dB at the slow corners and -11 to -12 dB at tt and ff_cold.
+
+MIM capacitance in the extraction
+---------------------------------
+
+Magic's extraction rules for the kit count the metal 4 over metal 3 overlap across every MIM, although the top plate lies between them, and add about 0.09 fF/um2 in parallel with each capacitor, 4.5 % of its value. The extracted netlists keep it. It moves the notch zeros down by about 2 % and adds to the DC blocks and the foot capacitor, where it is harmless. The bank is centred on the extracted notch and keeps more than 3 % of range beyond the target both ways, which also covers the case where silicon lacks this capacitance.
+
+Settling at the edge codes
+--------------------------
+
+At ff_cold the code sweep's image line at code 7 moved by 0.107 dB between the periods ending at 50 and 60 ns, and the sweep's reader refused it. The coil terminals settle through their resistors and the whole end capacitance, which is largest at code 7. The code sweep now runs for 80 ns. The trimmed code settles within 0.05 dB in the 60 ns of the conversion bench.
+
+ngspice cutout
+--------------
+
+``set cut-tstart=...`` is accepted and ignored by ``cutout``, which then copies the whole plot, so the early period would have been the last one again and no record could fail to settle. ``cutout`` reads vectors of the plot: ``let cut-tstart = 44n``. A window that starts at the record's first point gives no whole period ("wavelength longer than time span"), so each window starts 1 ns before its period.

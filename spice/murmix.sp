@@ -26,12 +26,12 @@ Cw_lf_p lf_p vss 2f
 Cw_lf_n lf_n vss 2f
 Cw_rf_p rf_p vss 2f
 Cw_rf_n rf_n vss 2f
-Cw_lo_p lo_p vss 6f
-Cw_lo_n lo_n vss 6f
+Cw_lo_p lo_p vss 9f
+Cw_lo_n lo_n vss 9f
 Cw_if_p if_p vss 4f
 Cw_if_n if_n vss 4f
-Cw_vb_gm vb_gm vss 14f
+Cw_vb_gm vb_gm vss 16f
 Cw_vb_lo vb_lo vss 4f
-Cw_vbn vbn vss 30f
+Cw_vbn vbn vss 38f
 Cw_vbp vbp vdd 3f
 .ends murmix
