@@ -70,7 +70,7 @@ The best zero at the slow corners lay above the highest zero of the first bank (
 End-capacitor slip absorbed by the bank
 ---------------------------------------
 
-The planned circuit fault enters one end capacitor's fixed MIM at a tenth of its area. With the widened bank the trim moves to code 7 at tt and ff_cold and code 6 at the slow corners, and image rejection stays at 12.3 to 13.7 dB, above its 10 dB limit. The design was not narrowed to make the fault visible there. The slip is caught by the project's trim_range row on the whole circuit (the trim reaches the edge of the bank) and by notch_bottom on the drawn notch, and the image_rejection entry stays listed as a miss. The first AC sweeps ended at 1.6 and 1.7 GHz, so with the slip the trim and the notch bench found no zero at all and stopped with an error. Both now sweep to 2.2 GHz, and the misplaced zeros are measured.
+The planned circuit fault enters one end capacitor's fixed MIM at a tenth of its area. With the widened bank the trim moves to code 7 at tt and ff_cold and code 6 at the slow corners, and image rejection stays at 12.7 to 14.0 dB, above its 10 dB limit. At ff_cold the faulty circuit's image line still drifts by 0.12 dB in the last 10 ns of 80, so that run gives no figure at all. The design was not narrowed to make the fault visible there. The slip is caught by the project's trim_range row on the whole circuit, read from the short AC trim of the s11 bench (the trim reaches the edge of the bank), and by notch_bottom on the drawn notch, and the image_rejection entry stays listed as a miss. The first AC sweeps ended at 1.6 and 1.7 GHz, so with the slip the trim and the notch bench found no zero at all and stopped with an error. Both now sweep to 2.2 GHz, and the misplaced zeros are measured.
 
 LO coupling in the drawn quad
 -----------------------------
@@ -90,7 +90,7 @@ Magic's extraction rules for the kit count the metal 4 over metal 3 overlap acro
 Settling at the edge codes
 --------------------------
 
-At ff_cold the code sweep's image line at code 7 moved by 0.107 dB between the periods ending at 50 and 60 ns, and the sweep's reader refused it. The coil terminals settle through their resistors and the whole end capacitance, which is largest at code 7. The code sweep now runs for 80 ns. The trimmed code settles within 0.05 dB in the 60 ns of the conversion bench.
+At ff_cold the code sweep's image line at code 7 moved by 0.107 dB between the periods ending at 50 and 60 ns, and the sweep's reader refused it. The coil terminals settle through their resistors and the whole end capacitance, which is largest at code 7. Every transient bench now runs for 80 ns and compares the periods ending at 70 and 80 ns. With the planted end-capacitor slip the trim takes code 7 at ff_cold and the image line still moves by 0.12 dB between those periods. Its cause was not traced.
 
 ngspice cutout
 --------------
