@@ -39,9 +39,11 @@ records: codesweep crossings mismatch lolevel lowave ifcap30
 codesweep: layout
 	signoff sim $(MAIN) codesweep --corner tt,ss_cold,ss_hot,ff_cold
 
+# every bench runs, and the target fails if any of them did
 crossings: layout
-	for bench in conversion s11 ifband cmkick; do \
-	  signoff sim $(CROSSINGS) $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high || exit 1; done
+	status=0; for bench in conversion s11 ifband cmkick; do \
+	  signoff sim $(CROSSINGS) $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high || status=1; \
+	done; exit $$status
 
 mismatch: layout
 	signoff sim $(MAIN) loleak --corner tt --samples 300
