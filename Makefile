@@ -45,8 +45,9 @@ crossings: layout
 	  signoff sim $(CROSSINGS) $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high || status=1; \
 	done; exit $$status
 
+# the 300 lo feedthrough samples on the schematic, which the specification names for that row
 mismatch: layout
-	signoff sim $(MAIN) loleak --corner tt --samples 300
+	signoff sim $(MAIN) loleak --corner tt --samples 300 --schematic
 	signoff sim $(MAIN) conversion --corner tt --samples 30
 
 # lo at -3, 0 and +3 dBm

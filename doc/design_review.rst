@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought two more cases, D1 and D2, which were checked by simulation on the first-cut circuit.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut.
 
-Figures below are schematic figures with estimated wire loads, made by the command named beside them.
+Unless a line says otherwise, figures below come from the four core blocks extracted (capacitance only) with the IF stage and bias as schematic, made by the command named beside them. The records they cite are in the records document.
 
 .. list-table::
    :header-rows: 1
@@ -18,42 +18,42 @@ Figures below are schematic figures with estimated wire loads, made by the comma
      - LO feedthrough: the pair's threshold mismatch, commutated as a DC current, leaves the 1.6 GHz line 23 to 28 dB below the IF for the worst of 30 seeds, short of 30 dB.
      - serious
      - Each side's current is set by a long-channel sink under its degeneration coil, with a MIM capacitor between the coil feet, so pair mismatch moves a source voltage instead of a current. The IF response is second order.
-     - Row lo_feedthrough, bench loleak with 30 samples at tt: worst 37.4 dB (``signoff sim signoff/murmix.toml loleak``). The 300-sample run whose sigma is recorded comes with the corners and mismatch step.
+     - Row lo_feedthrough, bench loleak with 30 samples at tt: worst @LOLEAK30@ dB (``signoff run signoff/murmix.toml``). Recorded over 300 samples on the schematic (``make mismatch``): worst 34.5 dB, mean 49.9 dB, sigma 8.9 dB. Row bleed_mismatch of the drawn bleeders: at most 4.5 uA over 30 samples against 15 uA.
    * - R2
      - With the bank across the coil the trim picks code 0 at the slow corners, the branch shunts RF and gain drops 5 to 9 dB.
      - serious
      - A fixed Cb across Ln sets the pole, and the bank trims the end capacitors, so the code moves the zero and leaves the branch's RF reactance.
-     - Bench share, recorded at tt and ss_cold (``make share``): the quad's share of the pair's current at 2.0 GHz is -3.08 to -3.24 dB at tt and -2.94 to -2.98 dB at ss_cold over all eight codes, against -14.2 to -17.4 dB at 1.2 GHz. The conversion bench prints its code and notch at every corner.
+     - Bench share, recorded at tt and ss_cold on the schematic (``make share``): the quad's share of the pair's current at 2.0 GHz is -3.1 to -3.3 dB over all eight codes at both corners, against -10.6 to -16.6 dB at 1.2 GHz. The conversion bench prints its code and notch at every corner.
    * - R3
      - Reading the -3 dB point against the 200 MHz gain overstates the bandwidth, and at an LO of 1.0 GHz the product 3 LO - RF lands on the IF.
      - serious
      - A low-pass response is fitted to the gains at 200 to 800 MHz and read against its own zero-frequency gain. The 1.0 GHz step is left out.
-     - tests/test_fit.py: single poles at 450 and 553 MHz read within 2 %. The recorded ss_hot run with the IF capacitor 30 % larger comes with the corners step.
+     - tests/test_fit.py: single poles at 450 and 553 MHz read within 2 %. Recorded ss_hot run with the IF capacitor 30 % larger (``make ifcap30``): 604 MHz against @IFBW@ MHz as drawn, so the row still holds, because the circuit keeps more margin than that error takes. The planted fault with the capacitor four times too large reads 305 MHz and is caught.
    * - R4
      - S11 follows the notch code through Cgd feedback, and the s11 deck did not trim.
      - serious
-     - The s11 deck runs the trim and prints S11 at every code. The input is matched with Lg of 15 nH and Ls of 0.8 nH.
-     - Bench s11 at every corner: worst over the codes -9.5 dB (ff_cold, code 0), at the trimmed code -10.7 dB at tt, -12.8 dB at ss_cold, -11.0 dB at ss_hot and -10.3 dB at ff_cold.
+     - The s11 deck runs the trim and prints S11 at every code. The input is matched with Lg of 13.5 nH and Ls of 0.8 nH, set for the extracted transconductor.
+     - Bench s11 at every corner, at the trimmed code: @S11@. Over all codes the worst is @S11ALL@.
    * - R5
      - The planted end-capacitor fault at half size is absorbed by the bank.
      - serious
-     - The fault enters one end capacitor's fixed MIM at a tenth of its area.
-     - Planted with the model step; listed in signoff/pending as fault_end_capacitor.
+     - The fault enters one end capacitor's fixed MIM at a tenth of its area, in the schematic and the layout script.
+     - Planted as tests/faults/end_capacitor.patch. The widened bank still absorbs most of it: image rejection stays at 12.7 to 14.0 dB, so the image_rejection entry is a listed miss in signoff/pending. The trim reaches the edge of the bank, which the rows trim_range (whole circuit) and notch_bottom (drawn notch) catch.
    * - R6
      - About 110 whole-circuit transients could pass 240 core-minutes.
      - serious
-     - At most 2 CPU minutes a whole-circuit transient, a read window that starts once the IF line has settled, and short rows on each drawn block alone.
-     - Timed: one 60 ns whole-circuit transient takes 3.1 s of analysis. The CPU time of each bench and of the whole CI run (53 s on 8 cores, 270 s of CPU) is in the design notes.
+     - At most 2 CPU minutes a whole-circuit transient, a fixed read window with a settling check, and short rows on each drawn block alone.
+     - Timed: one 80 ns whole-circuit transient with the core extracted takes about 40 s of CPU. The whole CI run and each bench's CPU time are in the design notes.
    * - R7
      - The gain budget left out the Miller term, the RF shunt and the IF roll-off at ss_hot.
      - minor
      - Budget rewritten, R_L at about 480 ohm.
-     - Row conversion_gain at every corner: 19.2 dB at ss_hot and 20.5 dB at ss_cold.
+     - Row conversion_gain at every corner: @GAINSSHOT@ dB at ss_hot and @GAINSSCOLD@ dB at ss_cold.
    * - R8
      - The source nodes cannot follow the LO envelope, so the quad current nears zero at each crossing at ff_cold.
      - minor
      - C_X is budgeted and kept small, and the quad-current rule is stated at every corner.
-     - The tt transient of the pair current and v(x_p) and the runs at -3, 0 and +3 dBm of LO come with the corners step.
+     - Recorded (``make lowave``, schematic): at ff_cold one side of the quad falls to about 1 uA at the LO crossings, and its mean current is 1.9 times the RF current peak. Conversion at -3, 0 and +3 dBm of LO at tt and ss_cold (``make lolevel``): gain 16.6 to 19.0 dB, image rejection 14.5 to 16.8 dB.
    * - R9
      - A failed operating point falls back silently to a transient one, and an open code pin reads 0 V with no error.
      - minor
@@ -62,20 +62,25 @@ Figures below are schematic figures with estimated wire loads, made by the comma
    * - R10
      - A pulse LO that starts at one rail charges the coupling capacitors, and the source-node step couples onto ln_p and ln_n.
      - minor
-     - Sources start at their mean. A record is read from the first period that lies, with every later one, within 0.1 dB of the last, and fails when its last two periods disagree.
-     - tests/test_spectrum.py: a settling record read from t = 0 fails, and the same record read where it has settled passes.
+     - Sources start at their mean. Each transient runs 80 ns, and its wanted line is read by ngspice's fourier over the last period and over the period ending 10 ns earlier. A record whose line moves by more than 0.1 dB between them is refused.
+     - tests/test_fourier.py: a settling record read in its first period fails, and the same record read where it has settled passes.
    * - R11
      - At MIM high the zero sits near 1.2 GHz at code 0, so the switches' off-capacitance would leave no code below it.
      - minor
-     - The bank is centred with the switches' off-capacitance included: the fixed end capacitors are 2.31 pF.
-     - The trim's AC run at ss_cold, every code: zeros from 1050 to 1236 MHz, code 1 chosen at 1203 MHz.
+     - The bank is centred with the switches' off-capacitance and the extraction included: 29.4 um end capacitors.
+     - Rows notch_top and notch_bottom of the drawn notch (``signoff run signoff/murmix_core.toml``): code 0 at least @NOTCHTOP@ MHz and code 7 at most @NOTCHBOTTOM@ MHz over the corners, against 1267 and 1193 MHz.
    * - D1
      - The rows that the specification binds to extracted transistors run only on the schematic, so a layout that doubles C_X could miss gain or S11 while the rows pass.
      - serious
-     - Once the four core blocks are drawn, conversion, ifband and s11 run on the top level with the extracted netlists substituted, at each row's corners, and count in the CI time.
-     - Listed in signoff/pending as extracted_rows until the layout exists.
+     - The four core blocks are drawn, and every row of murmix.toml simulates their extracted netlists at its corners.
+     - Closed: ``signoff run signoff/murmix.toml`` simulates the extracted core in every bench. The extraction cost 1.1 dB of gain and moved S11 from -11.4 to -8.9 dB at tt before the gate coil was set for it.
    * - D2
      - The transconductor could be a common-mode Colpitts oscillator, because the 20 pF between the coil feet grounds them only differentially.
      - checked, did not hold
-     - None needed: with the sinks' drain capacitance on the feet, a 0.1 V common-mode kick at the RF inputs decays by more than 50 dB within 15 ns at every corner, LO off and on. No capacitor from the feet to vss was added.
-     - Row cm_stability, bench cmkick at every corner: at least 51 dB (ff_cold).
+     - None needed: a 0.1 V common-mode kick at the RF inputs decays by more than 45 dB within 15 ns at every corner and crossing, LO off and on. No capacitor from the feet to vss was added.
+     - Row cm_stability, bench cmkick at every corner: at least @CM@ dB; 47.3 dB at the ff_hot_low crossing.
+   * - D3
+     - The trim took the code whose AC zero lay nearest the image, and a transient sweep of all codes found the best image rejection up to 0.7 dB away, at the edge of the bank at the slow corners. With the image tone alone the quad's commutation carries the image to 2.0 GHz at the source nodes, which no frozen-quad AC run sees.
+     - serious
+     - The AC run is kept and aimed at 1.23 GHz, the zero at which the transient sweep of the extracted core finds the best rejection at every corner. The bank was widened and recentred so that this zero lies inside it at every corner.
+     - Recorded code sweep (``make codesweep``): the trimmed code is within @TRIMLOSS@ dB of the best at every corner.
