@@ -18,7 +18,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - LO feedthrough: the pair's threshold mismatch, commutated as a DC current, leaves the 1.6 GHz line 23 to 28 dB below the IF for the worst of 30 seeds, short of 30 dB.
      - serious
      - Each side's current is set by a long-channel sink under its degeneration coil, with a MIM capacitor between the coil feet, so pair mismatch moves a source voltage instead of a current. The IF response is second order.
-     - Row lo_feedthrough, bench loleak with 30 samples at tt: worst @LOLEAK30@ dB (``signoff run signoff/murmix.toml``). Recorded over 300 samples on the schematic (``make mismatch``): worst 34.5 dB, mean 49.9 dB, sigma 8.9 dB. Row bleed_mismatch of the drawn bleeders: at most 4.5 uA over 30 samples against 15 uA.
+     - Row lo_feedthrough, bench loleak with 30 samples at tt: worst 35.3 dB (``signoff run signoff/murmix.toml``). Recorded over 300 samples on the schematic (``make mismatch``): worst 34.5 dB, mean 49.9 dB, sigma 8.9 dB. Row bleed_mismatch of the drawn bleeders: at most 4.5 uA over 30 samples against 15 uA.
    * - R2
      - With the bank across the coil the trim picks code 0 at the slow corners, the branch shunts RF and gain drops 5 to 9 dB.
      - serious
@@ -28,12 +28,12 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - Reading the -3 dB point against the 200 MHz gain overstates the bandwidth, and at an LO of 1.0 GHz the product 3 LO - RF lands on the IF.
      - serious
      - A low-pass response is fitted to the gains at 200 to 800 MHz and read against its own zero-frequency gain. The 1.0 GHz step is left out.
-     - tests/test_fit.py: single poles at 450 and 553 MHz read within 2 %. Recorded ss_hot run with the IF capacitor 30 % larger (``make ifcap30``): 604 MHz against @IFBW@ MHz as drawn, so the row still holds, because the circuit keeps more margin than that error takes. The planted fault with the capacitor four times too large reads 305 MHz and is caught.
+     - tests/test_fit.py: single poles at 450 and 553 MHz read within 2 %. Recorded ss_hot run with the IF capacitor 30 % larger (``make ifcap30``): 604 MHz against 676 MHz as drawn, so the row still holds, because the circuit keeps more margin than that error takes. The planted fault with the capacitor four times too large reads 305 MHz and is caught.
    * - R4
      - S11 follows the notch code through Cgd feedback, and the s11 deck did not trim.
      - serious
      - The s11 deck runs the trim and prints S11 at every code. The input is matched with Lg of 13.5 nH and Ls of 0.8 nH, set for the extracted transconductor.
-     - Bench s11 at every corner, at the trimmed code: @S11@. Over all codes the worst is @S11ALL@.
+     - Bench s11 at every corner, at the trimmed code: -12.6 dB at tt, -14.3 dB at ss_cold, -12.4 dB at ss_hot and -12.1 dB at ff_cold. Over all codes the worst is -11.0 dB (ff_cold).
    * - R5
      - The planted end-capacitor fault at half size is absorbed by the bank.
      - serious
@@ -48,7 +48,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - The gain budget left out the Miller term, the RF shunt and the IF roll-off at ss_hot.
      - minor
      - Budget rewritten, R_L at about 480 ohm.
-     - Row conversion_gain at every corner: @GAINSSHOT@ dB at ss_hot and @GAINSSCOLD@ dB at ss_cold.
+     - Row conversion_gain at every corner: 17.4 dB at ss_hot and 18.7 dB at ss_cold.
    * - R8
      - The source nodes cannot follow the LO envelope, so the quad current nears zero at each crossing at ff_cold.
      - minor
@@ -68,7 +68,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - At MIM high the zero sits near 1.2 GHz at code 0, so the switches' off-capacitance would leave no code below it.
      - minor
      - The bank is centred with the switches' off-capacitance and the extraction included: 29.4 um end capacitors.
-     - Rows notch_top and notch_bottom of the drawn notch (``signoff run signoff/murmix_core.toml``): code 0 at least @NOTCHTOP@ MHz and code 7 at most @NOTCHBOTTOM@ MHz over the corners, against 1267 and 1193 MHz.
+     - Rows notch_top and notch_bottom of the drawn notch (``signoff run signoff/murmix_core.toml``): code 0 at least 1304 MHz and code 7 at most 1177 MHz over the corners, against 1267 and 1193 MHz.
    * - D1
      - The rows that the specification binds to extracted transistors run only on the schematic, so a layout that doubles C_X could miss gain or S11 while the rows pass.
      - serious
@@ -78,7 +78,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - The transconductor could be a common-mode Colpitts oscillator, because the 20 pF between the coil feet grounds them only differentially.
      - checked, did not hold
      - None needed: a 0.1 V common-mode kick at the RF inputs decays by more than 45 dB within 15 ns at every corner and crossing, LO off and on. No capacitor from the feet to vss was added.
-     - Row cm_stability, bench cmkick at every corner: at least @CM@ dB; 47.3 dB at the ff_hot_low crossing.
+     - Row cm_stability, bench cmkick at every corner: at least 48.5 dB; 47.3 dB at the ff_hot_low crossing.
    * - D3
      - The trim took the code whose AC zero lay nearest the image, and a transient sweep of all codes found the best image rejection up to 0.7 dB away, at the edge of the bank at the slow corners. With the image tone alone the quad's commutation carries the image to 2.0 GHz at the source nodes, which no frozen-quad AC run sees.
      - serious

@@ -182,7 +182,42 @@ Mismatch
 
 ``make mismatch``: 300 samples of the LO feedthrough bench at tt on the schematic, which the specification names for that row, and 30 samples of the conversion bench at tt, extracted, with the code picked in each sample.
 
-@MISMATCH@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 12 12 12
+
+   * - Figure
+     - Run
+     - Worst
+     - Mean
+     - Sigma
+   * - LO line below the IF line (dB)
+     - loleak, 300 samples, schematic
+     - 34.5
+     - 49.9
+     - 8.9
+   * - LO line below the IF line (dB)
+     - loleak, 30 samples, extracted, from ``signoff run signoff/murmix.toml``
+     - 35.3
+     - 45.5
+     - 5.6
+   * - DC offset of the differential IF output (mV)
+     - loleak, 30 samples, extracted
+     - 16.3
+     - 7.1
+     - 4.7
+   * - DC offset of the differential IF output (mV)
+     - loleak, 300 samples, schematic
+     - 19.7
+     -
+     - 3.4
+   * - Image rejection after code selection (dB)
+     - conversion, 30 samples, extracted
+     - 16.0
+     -
+     - 0.07
+
+The means come from the values that signoff keeps for the row. For the offsets of the 300 samples and for the conversion run the command prints only the range and sigma, so no mean is given. The trim picked code 3 in all 30 conversion samples. The LO figure's distribution has a long upper tail, so its sigma says little about the worst sample, which lies 1.7 sigma below the mean.
 
 LO level
 --------
@@ -267,7 +302,7 @@ IF capacitor 30 % larger
 
 ``make ifcap30``: the ifband row at ss_hot on a copy whose IF low-pass capacitor ahead of the followers is 30 % larger (tests/cases/if_capacitor_30.patch), extracted.
 
-The gains at 200, 400, 600 and 800 MHz read 17.67, 17.01, 14.88 and 13.42 dB, and the fit gives 604 MHz against @IFNOMINAL@ MHz for the circuit as drawn. The row still holds: the circuit keeps more margin than a 30 % capacitor error takes. The planted fault with the capacitor four times too large reads about 300 MHz and is caught.
+The gains at 200, 400, 600 and 800 MHz read 17.67, 17.01, 14.88 and 13.42 dB, and the fit gives 604 MHz against 676 MHz for the circuit as drawn. The row still holds: the circuit keeps more margin than a 30 % capacitor error takes. The planted fault with the capacitor four times too large reads about 300 MHz and is caught.
 
 Current share
 -------------

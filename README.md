@@ -1,8 +1,8 @@
 # Murmix
 
-Murmix is a double-balanced Gilbert down-conversion mixer IP for SKY130. It converts RF at 2.0 GHz with a low-side LO at 1.6 GHz to an IF of 400 MHz, and rejects the 1.2 GHz image inside the mixer. A series LC branch across the source nodes of the switching quad has its zero at the image, so the transconductor's image current flows through the branch instead of the quad. Between its zero and its pole the branch is inductive, and at 2.0 GHz it resonates out the capacitance of the source nodes. A 3-bit MIM bank on the branch's end capacitors trims the zero at each corner without moving the pole. The technique follows "A low noise frequency controllable image rejection mixer for 2 GHz applications in 0.18 um CMOS", sections II and III.
+Murmix is a double-balanced Gilbert down-conversion mixer IP for SKY130. It converts RF at 2.0 GHz with a low-side LO at 1.6 GHz to an IF of 400 MHz, and rejects the 1.2 GHz image inside the mixer. A series LC branch across the source nodes of the switching quad has its zero near the image, so the transconductor's image current flows through the branch instead of the quad. Between its zero and its pole the branch is inductive, and at 2.0 GHz it resonates out the capacitance of the source nodes. A 3-bit MIM bank on the branch's end capacitors trims the zero at each corner without moving the pole. The code is picked by a short AC run of the notch at 1.23 GHz, where a transient sweep of all codes finds the best rejection. The technique follows "A low noise frequency controllable image rejection mixer for 2 GHz applications in 0.18 um CMOS", sections II and III.
 
-The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The coils are off core and belong to the testbenches, each an inductance with a fixed series resistance for a Q of 8 at 2.0 GHz.
+The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The transconductor, the quad, the bleeders and the notch are drawn in Magic from the kit's device generators, one Tcl script each, and every row of the specification simulates their extracted netlists. The IF stage and the bias are schematic. The coils are off core and belong to the testbenches, each an inductance with a fixed series resistance for a Q of 8 at 2.0 GHz (gate 13.5 nH, degeneration 0.8 nH, notch 8 nH).
 
 ```
                vdd
@@ -19,36 +19,44 @@ murmix_bleed    murmix_ifout: loads, RC, followers ──► if_p, if_n
 murmix_bias: iref ──► vbn, vbp, vb_gm, vb_lo
 ```
 
-## Results at the typical corner
+## Results
 
-Schematic with estimated wire loads, tt, 1.8 V, 27 C. The notch trim picked code 3 (notch at 1213 MHz).
+Figures from `signoff run signoff/murmix.toml` (extracted: the four core blocks as extracted by Magic, capacitance only, with the IF stage and bias as schematic; signoff labels such rows "met on the schematic" while any block is schematic) and from `signoff sim signoff/murmix.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --schematic` (schematic, every block from spice/ with the floorplan's wire loads). The trim picked code 3 at tt on the extracted core (zero at 1237 MHz) and code 4 on the schematic.
 
-| Figure | Value | Limit | Command | Netlist | Status |
+| Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Bench |
 |---|---|---|---|---|---|
-| Conversion gain | 20.3 dB | at least 6 dB | `make sim` | schematic | met |
-| Image rejection | 16.5 dB | at least 10 dB (13 dB stretch) | `make sim` | schematic | met |
-| Spur margin of the 400 MHz line | 57.6 dB | at least 20 dB | `make sim` | schematic | met |
-| Power | 6.42 mW | at most 13 mW | `make sim` | schematic | met |
-| Worst S11, 1.9 to 2.1 GHz | -10.7 dB | at most -7 dB | `signoff sim signoff/murmix.toml s11 --corner tt` | schematic | met |
-| LO line below IF, worst of 30 mismatch samples | 37.4 dB | at least 30 dB | `signoff sim signoff/murmix.toml loleak` | schematic | met |
-| IF -3 dB bandwidth (row judged at ss_hot) | 586 MHz at ss_hot | at least 500 MHz | `signoff sim signoff/murmix.toml ifband --corner ss_hot` | schematic | met |
-| SSB noise figure, an estimate from .noise | 8.3 dB | at most 12 dB (stretch) | `signoff sim signoff/murmix.toml noise --corner tt` | schematic | met |
-| Model gain against transistors | none yet | within 1 dB | | model | pending |
+| Conversion gain | at least 6 dB | 19.8 dB | 18.5 dB | 17.4 dB at ss_hot | conversion |
+| Image rejection | at least 10 dB (13 dB stretch) | 15.4 dB | 16.2 dB | 14.9 dB at ss_cold | conversion |
+| Spur margin of the 400 MHz line | at least 20 dB | 56.3 dB | 54.7 dB | 50.5 dB at ff_cold | conversion |
+| Power, tt only | at most 13 mW | 6.38 mW | 6.64 mW | | conversion |
+| Worst S11, 1.9 to 2.1 GHz, trimmed code | at most -7 dB | -6.2 dB (missed) | -12.6 dB | -12.1 dB at ff_cold | s11 |
+| IF -3 dB bandwidth, judged at ss_hot | at least 500 MHz | 572 MHz | | 676 MHz at ss_hot | ifband |
+| LO line below IF, tt, worst mismatch sample | at least 30 dB | 34.5 dB (300 samples) | 35.3 dB (30 samples) | | loleak |
+| SSB noise figure, an estimate from .noise | at most 12 dB (stretch) | 8.6 dB | 9.1 dB | 10.0 dB at ss_hot | noise |
+| Common-mode kick decay (own row) | at least 20 dB | 53.3 dB | 50.2 dB | 48.5 dB at ff_cold | cmkick |
+| Trimmed code (own row) | 1 to 6 | 4 | 3 | 1 at ss_hot, 5 at ff_cold | s11 |
+| Model gain against transistors | within 1 dB | | | | none yet, pending |
 
-The specification binds gain, image rejection, bandwidth and S11 to extracted transistors. Until the core blocks are drawn, these rows run on the schematic and stay on the list of open items, signoff/pending, with the model and the planted faults.
+The gate coil is set for the extracted transconductor, whose DC blocks and wiring put about 50 fF from each gate to ground. Without that capacitance the schematic is matched above the band, and its S11 misses -7 dB (-6.2 dB at tt, -7.1 dB at ss_cold). The rows bind S11 to the extracted circuit, where it is met at every corner.
+
+The drawn core, `signoff run signoff/murmix_core.toml`, ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match on all four blocks, and their own rows met at every corner (transconductance at least 22.9 mS against 17 mS, commutation at least -4.9 dB against -5.9 dB, bleeder current 0.35 to 0.37 mA against 0.31 to 0.44 mA with at most 4.5 uA between the sides over 30 samples, notch zeros reaching 1304 MHz and 1177 MHz against 1267 and 1193 MHz).
+
+signoff/pending lists what is open: the model and its agreement row, and the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (see doc/design_notes.rst). Each planted slip is caught by some row: the IF capacitor four times too large by if_bandwidth, the end-capacitor slip by trim_range and by the drawn notch's notch_bottom, and a swapped quad cross-connection by the LVS of murmix_quad.
 
 ## Set-up and use
 
-A machine with ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3.11, GNU make and `signoff` needs two commands, in this order:
+A machine with ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3.11, GNU make and `signoff` needs two commands, in this order:
 
 ```
-make sim     # conversion bench at tt: prints gain_db, image_rejection_db, spur_margin_db and power_mw
+make sim     # draws the core, then the conversion bench at tt: gain_db, image_rejection_db, spur_margin_db, power_mw
 make test    # measurement tests, then signoff run on every configuration in signoff/
 ```
 
 Both install the pinned Python packages of requirements.txt first. `.ci/run` also installs the system packages that the tests call (make and patch) and then runs `make test`.
 
-`signoff` is the project's sign-off command and a tool that Murmix needs. It runs the benches at every corner of the specification and judges the figures. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending.
+`signoff` is the project's sign-off command and a tool that Murmix needs. It runs the benches at every corner of the specification and judges the figures. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending. `signoff/murmix.toml` holds every row of the specification on the whole circuit, and `signoff/murmix_core.toml` judges the drawn blocks: DRC, LVS, extraction and one row on each block alone.
+
+Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `crossings`, `mismatch`, `lolevel`, `lowave`, `ifcap30` and `share`. `make plots` draws the layout pictures in doc/.
 
 ## Ports
 
@@ -68,9 +76,10 @@ Both install the pinned Python packages of requirements.txt first. `.ci/run` als
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file, and the top level murmix.sp |
+| spice/ | one subcircuit a file, and the top level murmix.sp with the floorplan's wire loads |
+| layout/ | one Magic Tcl script a drawn block |
 | benches/ | ngspice decks, the shared fixture, the coil model and the notch trim |
-| measure/ | the raw-file reader, the grid-line reader, the IF bandwidth fit and each bench's figures |
-| tests/ | pytest tests, with the project's own inputs in tests/cases |
-| signoff/ | the copied limits, the configuration and the open items |
-| doc/ | design review and design notes |
+| measure/ | the raw-file and Fourier-table readers, the IF bandwidth fit and each bench's figures |
+| tests/ | pytest tests, with the project's own inputs in tests/cases and the planted faults in tests/faults |
+| signoff/ | the copied limits, the two configurations, the crossing corners of the records and the open items |
+| doc/ | design review, design notes, layout, records and the layout pictures with their script |
