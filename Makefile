@@ -34,7 +34,7 @@ signoff: layout
 # recorded runs, outside CI
 CROSSINGS := signoff/records/crossings.toml
 
-records: codesweep crossings mismatch lolevel lowave ifcap30
+records: codesweep crossings mismatch lolevel lowave ifcap30 share
 
 codesweep: layout
 	signoff sim $(MAIN) codesweep --corner tt,ss_cold,ss_hot,ff_cold
