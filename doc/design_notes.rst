@@ -41,26 +41,29 @@ A parameter named ln collides with the logarithm function, and pi is not defined
 CPU time
 --------
 
-The first tt conversion run took 7.8 s of CPU (``/usr/bin/time signoff sim signoff/murmix.toml conversion --corner tt``): eight AC runs of the trim and two 60 ns transients. One 60 ns whole-circuit transient with a 5 ps step takes 3.1 s of analysis in ngspice (12020 points), far inside the 2 CPU-minute budget. Each bench at one corner, measured the same way (CPU of signoff and ngspice together):
+The first tt conversion run of the first cut took 7.8 s of CPU. With the core extracted, one 80 ns whole-circuit transient takes about 35 s of CPU, mostly because the extracted transconductor is simulated finger by finger. That is inside the budget of 2 CPU minutes. Each bench at one corner, CPU of signoff and ngspice together, measured with ``/usr/bin/time signoff sim CONFIG BENCH --corner C``:
 
-=============  ==========  =========
-Bench          Corner      CPU
-=============  ==========  =========
-conversion     tt          7.8 s
-ifband         ss_hot      14 s
-s11            tt          2.6 s
-loleak         tt, 30 x    126 s
-noise          tt          5.2 s
-cmkick         tt          13 s
-share          tt          2.8 s
-=============  ==========  =========
+=============  =========  ==============  =========
+Bench          Corner     Netlist         CPU
+=============  =========  ==============  =========
+conversion     tt         extracted core  79 s
+s11            tt         extracted core  12 s
+cmkick         tt         extracted core  91 s
+ifband         ss_hot     extracted core  162 s
+codesweep      4 corners  extracted core  2445 s
+lowave         tt         schematic       3.5 s
+core_gm        tt         extracted       3.9 s
+core_quad      tt         extracted       4.1 s
+core_bleed     tt, 30 x   extracted       9.2 s
+core_notch     tt         extracted       2.1 s
+=============  =========  ==============  =========
 
-The whole ``.ci/run`` on a clean clone (pytest, then ``signoff run signoff/murmix.toml`` over every row and corner, 30 mismatch samples included) took 53 s of wall time and 270 s of CPU on 8 cores. It was not run on 2 cores; from its CPU time it would take about 2.5 minutes there.
+The ifband figure is that of ``make ifcap30``, the same bench at the same corner on a patched copy. ``make signoff`` (``signoff run`` on both configurations, every row at every corner, 30 mismatch samples and the planted faults included) took 9.0 minutes of wall time and 48 minutes of CPU on 8 cores. It was not run on 2 cores; from its CPU time it would take about 25 minutes there.
 
 Trim target
 -----------
 
-The first trim took the code whose AC zero lay nearest the image. A transient sweep of all eight codes (``make codesweep``, schematic) found the best image rejection elsewhere: at code 1 at tt (17.1 dB, where the trim took code 3 at 16.6 dB), at code 0 at both slow corners, which is the edge of the bank, and at code 4 at ff_cold (15.8 against 15.4 dB). With the image tone alone the source nodes also carry a 2.0 GHz line, because the quad's commutation at twice the LO moves the image to 3.2 - 1.2 = 2.0 GHz, where the branch resonates the source nodes. A frozen-quad AC run cannot see that path. The short AC run was kept and aimed at the zero where the transient sweep finds the best rejection, 1.255 GHz on the schematic. On the extracted core the larger source-node capacitance moved that zero to about 1.23 GHz at every corner, and the target was moved with it. The extracted sweep puts the trimmed code within 0.08 dB of the best at every corner (see the records).
+The first trim took the code whose AC zero lay nearest the image. A transient sweep of all eight codes (``make codesweep``, schematic) found the best image rejection elsewhere: at code 1 at tt (17.1 dB, where the trim took code 3 at 16.6 dB), at code 0 at both slow corners, which is the edge of the bank, and at code 4 at ff_cold (15.8 against 15.4 dB). With the image tone alone the source nodes also carry a 2.0 GHz line, because the quad's commutation at twice the LO moves the image to 3.2 - 1.2 = 2.0 GHz, where the branch resonates the source nodes. A frozen-quad AC run cannot see that path. The short AC run was kept and aimed at the zero where the transient sweep finds the best rejection, 1.255 GHz on the schematic. On the extracted core the larger source-node capacitance moved that zero to about 1.23 GHz at every corner, and the target was moved with it. The extracted sweep puts the trimmed code within 0.07 dB of the best at every corner (see the records).
 
 Bank range
 ----------
@@ -95,4 +98,4 @@ At ff_cold the code sweep's image line at code 7 moved by 0.107 dB between the p
 ngspice cutout
 --------------
 
-``set cut-tstart=...`` is accepted and ignored by ``cutout``, which then copies the whole plot, so the early period would have been the last one again and no record could fail to settle. ``cutout`` reads vectors of the plot: ``let cut-tstart = 44n``. A window that starts at the record's first point gives no whole period ("wavelength longer than time span"), so each window starts 1 ns before its period.
+``set cut-tstart=...`` is accepted and ignored by ``cutout``, which then copies the whole plot, so the early period would have been the last one again and no record could fail to settle. ``cutout`` reads vectors of the plot: ``let cut-tstart = 64n``. A window that starts at the record's first point gives no whole period ("wavelength longer than time span"), so each window starts 1 ns before its period.

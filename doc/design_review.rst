@@ -83,4 +83,4 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - The trim took the code whose AC zero lay nearest the image, and a transient sweep of all codes found the best image rejection up to 0.7 dB away, at the edge of the bank at the slow corners. With the image tone alone the quad's commutation carries the image to 2.0 GHz at the source nodes, which no frozen-quad AC run sees.
      - serious
      - The AC run is kept and aimed at 1.23 GHz, the zero at which the transient sweep of the extracted core finds the best rejection at every corner. The bank was widened and recentred so that this zero lies inside it at every corner.
-     - Recorded code sweep (``make codesweep``): the trimmed code is within @TRIMLOSS@ dB of the best at every corner.
+     - Recorded code sweep (``make codesweep``): the trimmed code is within 0.07 dB of the best at every corner (0.05 dB at ss_cold, 0.07 dB at ff_cold, the best code itself at tt and ss_hot).

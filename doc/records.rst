@@ -24,33 +24,33 @@ Image rejection by transient at every code, with the code that the trim picks fr
      - best
      - trimmed
    * - tt
-     - 13.48
-     - 14.98
+     - 13.47
+     - 14.97
      - 16.04
-     - 16.21
+     - 16.22
      - 16.04
-     - 15.22
-     - 14.33
-     - 13.15
+     - 15.23
+     - 14.34
+     - 13.14
      - 3
      - 3 (0.00 dB less)
    * - ss_cold
      - 14.08
      - 14.91
      - 14.86
-     - 14.04
+     - 14.05
      - 13.18
      - 12.06
-     - 11.10
-     - 10.08
+     - 11.09
+     - 10.07
      - 1
      - 2 (0.05 dB less)
    * - ss_hot
      - 15.03
-     - 15.86
-     - 15.79
-     - 14.94
-     - 13.99
+     - 15.87
+     - 15.78
+     - 14.93
+     - 13.98
      - 12.85
      - 11.87
      - 10.88
@@ -59,11 +59,11 @@ Image rejection by transient at every code, with the code that the trim picks fr
    * - ff_cold
      - 11.30
      - 12.65
-     - 14.18
-     - 14.99
-     - 15.99
-     - 15.91
-     - 15.62
+     - 14.17
+     - 15.01
+     - 15.98
+     - 15.92
+     - 15.60
      - 14.31
      - 4
      - 5 (0.07 dB less)
