@@ -43,7 +43,6 @@ class ToneRun:
     """
 
     def __init__(self, tables: dict, tag: str, tone_hz: float, wanted_hz: float = IF_HZ):
-        self.tag = tag
         self.wanted_hz = wanted_hz
         self.output = table(tables, f"if_{tag}")
         self.drift_db = check_settled(self.output, table(tables, f"early_{tag}"), wanted_hz)

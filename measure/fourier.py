@@ -1,6 +1,5 @@
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -83,18 +82,6 @@ def read_tables(text: str, source: str = "log") -> dict[str, Table]:
         table, position = _read_table(lines, position, name, where)
         tables[name] = table
     return tables
-
-
-def read_log(path, names) -> dict[str, Table]:
-    """The named tables of a log; a missing one is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise FourierError(f"{path} is missing")
-    tables = read_tables(path.read_text(errors="replace"), str(path))
-    missing = [name for name in names if name not in tables]
-    if missing:
-        raise FourierError(f"{path}: no Fourier table for {', '.join(missing)}")
-    return {name: tables[name] for name in names}
 
 
 def _read_table(lines, position, name, where):

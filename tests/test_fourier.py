@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.bench import ToneRun, log_tables
-from measure.fourier import FourierError, NotSettled, check_settled, read_log, read_tables, spur_margin_db
+from measure.bench import BenchError, ToneRun, log_tables, table
+from measure.fourier import FourierError, NotSettled, check_settled, read_tables, spur_margin_db
 
 GRID = [200e6 * k for k in range(1, 11)]
 SETTINGS = "set nfreqs=11\nset fourgridsize=4096\n"
@@ -149,13 +149,13 @@ def test_coarse_table_fails(ngspice, cases):
 
 
 def test_missing_table_fails(table_text, tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text(table_text)
-    assert read_log(path, ["v(if)"])["v(if)"].amplitude(400e6) > 0
-    with pytest.raises(FourierError, match="no Fourier table for if_2000"):
-        read_log(path, ["v(if)", "if_2000"])
-    with pytest.raises(FourierError, match="missing"):
-        read_log(tmp_path / "none.log", ["v(if)"])
+    (tmp_path / "run.log").write_text(table_text)
+    tables = log_tables(tmp_path)
+    assert table(tables, "v(if)").amplitude(400e6) > 0
+    with pytest.raises(BenchError, match="no Fourier table for if_2000"):
+        table(tables, "if_2000")
+    with pytest.raises(BenchError, match="missing"):
+        log_tables(tmp_path / "none")
 
 
 def test_twice_named_table_fails(table_text):
