@@ -58,7 +58,7 @@ core_bleed     tt, 30 x   extracted       9.2 s
 core_notch     tt         extracted       2.1 s
 =============  =========  ==============  =========
 
-The ifband figure is that of ``make ifcap30``, the same bench at the same corner on a patched copy. ``make signoff`` (``signoff run`` on both configurations, every row at every corner, 30 mismatch samples and the planted faults included) took 9.0 minutes of wall time and 48 minutes of CPU on 8 cores. It was not run on 2 cores; from its CPU time it would take about 25 minutes there.
+The ifband figure is that of ``make ifcap30``, the same bench at the same corner on a patched copy. ``make signoff`` (``signoff run`` on both configurations, every row at every corner, 30 mismatch samples and the planted faults included) took 9.0 minutes of wall time and 48 minutes of CPU on 8 cores. The whole ``.ci/run`` on a clean clone with an empty HOME (pytest, the layout build, then both configurations) took 8.3 minutes of wall time and 45 minutes of CPU, and ``make sim`` before it 81 s. Neither was run on 2 cores; from the CPU time they would take about 25 minutes there.
 
 Trim target
 -----------
