@@ -1,9 +1,8 @@
 import numpy as np
 
-from .bench import log_tables, main, table
+from .bench import IF_HZ, log_tables, main, table
 from .fourier import check_settled
 
-IF_HZ = 400e6
 RF_HZ = 2.0e9
 
 

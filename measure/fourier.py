@@ -3,7 +3,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-GRID_HZ = 200e6
 SETTLE_DB = 0.1
 MIN_GRIDSIZE = 4096
 MIN_HARMONICS = 11
