@@ -5,7 +5,7 @@ PYTHON := python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/murmix_*.tcl))
 
-.PHONY: all sim test deps pytest layout signoff records codesweep crossings mismatch lolevel lowave ifcap30 share plots cases
+.PHONY: all sim test deps pytest layout signoff records codesweep crossings mismatch lolevel lowave ifcap30 share linearity modelrecords s11curve plots cases
 
 all: test
 
@@ -34,7 +34,7 @@ signoff: layout
 # recorded runs, outside CI
 CROSSINGS := signoff/records/crossings.toml
 
-records: codesweep crossings mismatch lolevel lowave ifcap30 share
+records: codesweep crossings mismatch lolevel lowave ifcap30 share linearity modelrecords s11curve
 
 codesweep: layout
 	signoff sim $(MAIN) codesweep --corner tt,ss_cold,ss_hot,ff_cold
@@ -66,9 +66,31 @@ ifcap30: layout
 share:
 	signoff sim $(MAIN) share --corner tt,ss_cold --schematic
 
-# layout pictures for the documents, through the klayout module
+# intercept and compression at tt. both benches run, and the target fails if either did.
+# the intercept is kept in model/linearity.txt for the model's third-order term
+TWOTONE_LOG := build/signoff/murmix.sim.twotone/spec/twotone/tt/post.log
+linearity: layout
+	status=0; for bench in twotone compression; do \
+	  signoff sim $(MAIN) $$bench --corner tt || status=1; \
+	done; exit $$status
+	grep -E '^(iip3_dbm|pin_m40_dbm|if400_m40_dbv|if600_m40_dbv) = ' $(TWOTONE_LOG) > build/linearity.txt
+	test $$(wc -l < build/linearity.txt) -eq 4
+	{ echo "# written by make linearity from the two-tone bench at tt, core blocks extracted"; \
+	  cat build/linearity.txt; } > model/linearity.txt
+
+# the model's long records at every corner, written to build/records
+modelrecords: layout
+	signoff sim $(MAIN) modelrecords --corner tt,ss_cold,ss_hot,ff_cold
+
+# s11 from 1 to 3 GHz at the trimmed code, recorded in build/records for the plots
+s11curve: layout
+	signoff sim $(MAIN) s11curve --corner tt,ss_cold,ss_hot,ff_cold
+
+# layout pictures through the klayout module, then the curves of the records in build/records
 plots: layout
 	$(PYTHON_EXE) doc/layout_png.py $(DRAWN)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/plots.py
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

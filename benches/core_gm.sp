@@ -15,10 +15,10 @@ Vrf_p sp 0 dc 0 ac 0.5
 Vrf_n sn 0 dc 0 ac 0.5 180
 Rrf_p sp in_p 50
 Rrf_n sn in_n 50
-Xlg_p in_p rf_p coil l=13.5n
-Xlg_n in_n rf_n coil l=13.5n
-Xls_p ls_p lf_p coil l=0.8n
-Xls_n ls_n lf_n coil l=0.8n
+Xlg_p in_p rf_p coil l={lgate}
+Xlg_n in_n rf_n coil l={lgate}
+Xls_p ls_p lf_p coil l={lsrc}
+Xls_n ls_n lf_n coil l={lsrc}
 
 Xdut rf_p rf_n ls_p ls_n lf_p lf_n d_p d_n vb_gm vbn 0 murmix_gm
 

@@ -19,7 +19,7 @@ Cx_p x_p 0 0.35p
 Cx_n x_n 0 0.35p
 
 Xdut x_p x_n ln_p ln_n code0 code1 code2 vdd 0 murmix_notch
-Xln ln_p ln_n coil l=8n
+Xln ln_p ln_n coil l={lnotch}
 
 .control
 optran 1 1 1 0 0 0

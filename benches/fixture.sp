@@ -3,7 +3,6 @@
 
 .param vdd=1.8
 .param frf=2e9 arf=14.142m flo=1.6e9 alo=0.4472 code=3 kick=0
-.param lgate=13.5n lsrc=0.8n lnotch=8n
 
 * supply, reference and code drivers
 Vdd vdd 0 {vdd}

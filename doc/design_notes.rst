@@ -99,3 +99,33 @@ ngspice cutout
 --------------
 
 ``set cut-tstart=...`` is accepted and ignored by ``cutout``, which then copies the whole plot, so the early period would have been the last one again and no record could fail to settle. ``cutout`` reads vectors of the plot: ``let cut-tstart = 64n``. A window that starts at the record's first point gives no whole period ("wavelength longer than time span"), so each window starts 1 ns before its period.
+
+Model: the translated image
+---------------------------
+
+The first model took the quad's conversion from test currents injected at the source nodes with the LO running, and nothing else. Against the transistor code sweep at tt it read image rejection 1.4 dB low at code 1 and 1.2 dB high at code 7, and its best code was 4 where the transistors' is 3. The pair's drain current is itself modulated at twice the LO, by about a tenth of its Norton current at 1.4 and 2.2 GHz, most likely through the common-mode swing of the source nodes at that rate, which are the pair's drains. That path moves image current to 2.0 GHz without passing the notch. The quad run now also drives an RF tone at 1.4 GHz (run 1200) and 2.2 GHz (run 2000) with ammeters at the pair's drains, and the model carries the modulation of the pair's Norton current, m - j w n, from those two tones. The figures of both models here come from the block runs of ``signoff sim signoff/murmix.toml model --corner tt``, the first with m and n set to zero.
+
+Model: the IF stage at balance
+------------------------------
+
+An AC run of the IF stage with the quad at balance read the transimpedance at 400 MHz 1.8 dB below the value seen with the LO running (612 against 752 ohm). At balance both switches of a side conduct and load the drains through each other, and with the sources AC-shorted the loss was larger still. The IF response is therefore fitted to the six IF lines of the quad run, where the LO runs as in the circuit.
+
+Model: the pair's output admittance
+-----------------------------------
+
+A constant conductance and capacitance for the pair's drains, taken at 2.0 GHz, left the node 0.4 pF short at 1.2 GHz. The pair's drain admittance carries the input resonance through Cgd, so the model fits it with a conductance, a capacitance and one resonance (2.2 GHz, Q of 2.2 at tt), within 0.3 dB from 0.8 to 2.9 GHz. A physical fit of the gate network (source, coils, Cin, Cgs, Cgd) to both two-port terms missed by about 1 dB and was dropped.
+
+Model: the notch fit
+--------------------
+
+The notch branch as an end capacitor with a parallel loss and a tank of capacitance and coil missed the notch's own AC run by up to 0.95 dB near the pole. A loss across the tank (the coil terminals' resistors and the switches) brought the fit within 0.12 dB at every code at tt.
+
+Model: start-up file and include path
+-------------------------------------
+
+Block runs started by hand, outside signoff, read the kit without signoff's start-up file (ngbehavior=hsa) and gave a transconductance 4 % low. The model bench runs inside signoff's environment, and so does every figure below. A stale murmix_params.svh in the shell's folder was also taken by iverilog ahead of the run's own, so the model is compiled in the run folder.
+
+Model: read windows
+-------------------
+
+The model's testbench first chose its read windows by comparing times, which could add one sample to a window. The leakage of the 400 MHz line then moved the 200 MHz third-order product by 0.15 dB between windows, and the testbench refused the run. Windows are now whole numbers of steps.

@@ -38,7 +38,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - The planted end-capacitor fault at half size is absorbed by the bank.
      - serious
      - The fault enters one end capacitor's fixed MIM at a tenth of its area, in the schematic and the layout script.
-     - Planted as tests/faults/end_capacitor.patch. The widened bank still absorbs most of it: image rejection stays at 12.7 to 14.0 dB, so the image_rejection entry is a listed miss in signoff/pending. The trim reaches the edge of the bank, which the rows trim_range (whole circuit) and notch_bottom (drawn notch) catch.
+     - Planted as tests/faults/end_capacitor.patch. The widened bank still absorbs most of it: image rejection stays at 12.7 to 14.0 dB, so the image_rejection entry is a listed miss in signoff/pending. The trim reaches the edge of the bank, which the rows trim_range (whole circuit) and notch_bottom (drawn notch) catch. The model bench prints its notch table, and with the slip code 7's zero moves from 1123.5 to 1268.8 MHz at tt, which row model_notch_bottom catches (records, model against the transistors).
    * - R6
      - About 110 whole-circuit transients could pass 240 core-minutes.
      - serious
@@ -83,4 +83,4 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - The trim took the code whose AC zero lay nearest the image, and a transient sweep of all codes found the best image rejection up to 0.7 dB away, at the edge of the bank at the slow corners. With the image tone alone the quad's commutation carries the image to 2.0 GHz at the source nodes, which no frozen-quad AC run sees.
      - serious
      - The AC run is kept and aimed at 1.23 GHz, the zero at which the transient sweep of the extracted core finds the best rejection at every corner. The bank was widened and recentred so that this zero lies inside it at every corner.
-     - Recorded code sweep (``make codesweep``): the trimmed code is within 0.07 dB of the best at every corner (0.05 dB at ss_cold, 0.07 dB at ff_cold, the best code itself at tt and ss_hot).
+     - Recorded code sweep (``make codesweep``): the trimmed code is within 0.07 dB of the best at every corner (0.05 dB at ss_cold, 0.07 dB at ff_cold, the best code itself at tt and ss_hot). The model carries the same path, as the quad's conductance and the pair's current varying at twice the LO, and matches the sweep within 0.81 dB at every code and corner (``make modelrecords``). Without the pair's part it missed by up to 1.4 dB at tt.

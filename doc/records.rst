@@ -342,3 +342,345 @@ Current share
      - -3.3 / -14.1
 
 Each cell gives the share at 2.0 GHz, then at 1.2 GHz. At the trimmed code (4 at tt, 2 at ss_cold on the schematic) the quad takes about -3.2 dB of the RF current and -15 to -16 dB of the image current.
+
+Linearity
+---------
+
+``make linearity``, extracted: the twotone and compression benches at tt (``signoff sim signoff/murmix.toml twotone --corner tt``, and the same for compression). The trim picked code 3 in both runs. Input levels are the available power per tone from the 100 ohm differential source, read from each run's source table.
+
+The two-tone bench drives equal tones at 2.0 and 2.2 GHz, so the IF lines fall at 400 and 600 MHz and the third-order products at 200 MHz (from 1.8 GHz) and 800 MHz (from 2.4 GHz). The intercept of the lower product is IIP3 = P_in + (P_400 - P_200)/2, with the output lines in dB. The upper one uses the 600 and 800 MHz lines in the same way. The recorded IIP3 is the mean over the two lowest levels, and the run is refused unless the 200 MHz product rises 3 dB per dB there, within 0.3 dB per dB. Every line that the recorded figure uses moved less than 0.02 dB between the two periods read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12 14 14
+
+   * - Per tone (dBm)
+     - 400 MHz (dBV)
+     - 600 MHz (dBV)
+     - 200 MHz (dBV)
+     - 800 MHz (dBV)
+     - IIP3, 200 MHz (dBm)
+     - IIP3, 800 MHz (dBm)
+   * - -40.0
+     - -28.35
+     - -31.48
+     - -86.96
+     - -90.18
+     - -10.70
+     - -10.65
+   * - -35.0
+     - -23.42
+     - -26.56
+     - -71.96
+     - -77.33
+     - -10.74
+     - -9.61
+   * - -30.0
+     - -18.61
+     - -21.77
+     - -56.92
+     - -63.20
+     - -10.85
+     - -9.29
+   * - -25.0
+     - -14.20
+     - -17.42
+     - -41.94
+     - -49.20
+     - -11.13
+     - -9.11
+
+IIP3 is -10.7 dBm (``iip3_dbm``), and the 200 MHz product rises 3.00 dB per dB between the two lowest levels. The 800 MHz product gives -10.1 dBm but rises only 2.57 dB per dB there and moves 0.35 dB between the two periods at -40 dBm, so that figure is printed and not checked. An even-order product (2 x 2.0 GHz against 2 x LO) also lands on 800 MHz and is a likely cause, which was not confirmed.
+
+The compression bench sweeps the 2.0 GHz tone alone. Its 400 MHz line moved at most 0.05 dB between the two periods read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20
+
+   * - Input (dBm)
+     - Gain (dB)
+   * - -30
+     - 18.54
+   * - -20
+     - 17.52
+   * - -15
+     - 15.64
+   * - -12
+     - 13.59
+   * - -9
+     - 11.07
+   * - -6
+     - 8.08
+   * - -3
+     - 4.38
+   * - 0
+     - 0.63
+
+The small-signal gain (``gain_small_db``) is the gain at -30 dBm, 18.54 dB. The 1 dB compression point (``p1db_dbm``) is -20.2 dBm, interpolated linearly in dB between the two levels around it. The gain at -20 dBm is already 1.02 dB down, and the gain falls faster as the level rises, so the true point lies between -20.2 and -20.0 dBm. A finer sweep between -30 and -20 dBm was not run.
+
+Model against the transistors
+-----------------------------
+
+``make modelrecords`` runs the model bench at every corner with its long records (``signoff sim signoff/murmix.toml modelrecords --corner tt,ss_cold,ss_hot,ff_cold``). Each corner makes its own block runs on the extracted core, writes murmix_params.svh and runs the model in Icarus. The CSV files behind the plots are written to build/records. The transistor figures beside them are those of the code sweep above (``make codesweep``) and of ``signoff run signoff/murmix.toml``.
+
+Image rejection at 400 MHz at every code, model above and transistors below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 8 8 8 8 8 8 10
+
+   * - Corner
+     - code 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - largest gap
+   * - tt, model
+     - 13.55
+     - 14.99
+     - 15.91
+     - 16.06
+     - 15.70
+     - 14.84
+     - 13.93
+     - 12.95
+     - 0.41
+   * - tt, transistors
+     - 13.47
+     - 14.97
+     - 16.04
+     - 16.22
+     - 16.04
+     - 15.23
+     - 14.34
+     - 13.14
+     -
+   * - ss_cold, model
+     - 14.26
+     - 14.95
+     - 14.76
+     - 13.88
+     - 12.91
+     - 11.79
+     - 10.82
+     - 9.90
+     - 0.27
+   * - ss_cold, transistors
+     - 14.08
+     - 14.91
+     - 14.86
+     - 14.05
+     - 13.18
+     - 12.06
+     - 11.09
+     - 10.07
+     -
+   * - ss_hot, model
+     - 15.20
+     - 15.93
+     - 15.75
+     - 14.84
+     - 13.83
+     - 12.66
+     - 11.66
+     - 10.70
+     - 0.21
+   * - ss_hot, transistors
+     - 15.03
+     - 15.87
+     - 15.78
+     - 14.93
+     - 13.98
+     - 12.85
+     - 11.87
+     - 10.88
+     -
+   * - ff_cold, model
+     - 11.08
+     - 12.58
+     - 13.89
+     - 14.80
+     - 15.33
+     - 15.22
+     - 14.79
+     - 14.08
+     - 0.81
+   * - ff_cold, transistors
+     - 11.30
+     - 12.65
+     - 14.17
+     - 15.01
+     - 15.98
+     - 15.92
+     - 15.60
+     - 14.31
+     -
+
+The model agrees within 1 dB at every code and corner, and within 0.41 dB at tt. Its best code is the transistors' best code at every corner.
+
+Conversion gain at 400 MHz with the trimmed code, -30 dBm:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Code
+     - Model (dB)
+     - Transistors (dB)
+   * - tt
+     - 3
+     - 18.46
+     - 18.54
+   * - ss_cold
+     - 2
+     - 18.63
+     - 18.70
+   * - ss_hot
+     - 1
+     - 17.29
+     - 17.36
+   * - ff_cold
+     - 5
+     - 19.40
+     - 19.54
+
+Image rejection across the IF band, RF from 1.9 to 2.1 GHz with the LO at 1.6 GHz, at the trimmed code:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - 300 MHz
+     - 350 MHz
+     - 400 MHz
+     - 450 MHz
+     - 500 MHz
+   * - tt (code 3)
+     - 13.58
+     - 15.21
+     - 16.06
+     - 15.69
+     - 14.35
+   * - ss_cold (code 2)
+     - 11.76
+     - 13.54
+     - 14.76
+     - 14.82
+     - 13.73
+   * - ss_hot (code 1)
+     - 14.04
+     - 15.58
+     - 15.93
+     - 14.96
+     - 13.30
+   * - ff_cold (code 5)
+     - 12.69
+     - 14.21
+     - 15.22
+     - 15.29
+     - 14.34
+
+Every code at every IF point is in build/records/model_CORNER_image_rejection.csv, and the plot of tt is in the datasheet.
+
+The model's notch table, from the notch network's own AC run (zero in MHz, with its Q at tt):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 8 8 8 8 8 8
+
+   * - Corner
+     - code 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 1391.7
+     - 1340.2
+     - 1295.7
+     - 1254.3
+     - 1218.1
+     - 1183.5
+     - 1152.7
+     - 1123.5
+   * - Q at tt
+     - 5.59
+     - 5.28
+     - 5.04
+     - 4.82
+     - 4.65
+     - 4.48
+     - 4.34
+     - 4.20
+   * - ss_cold
+     - 1318.0
+     - 1269.4
+     - 1227.6
+     - 1188.4
+     - 1154.7
+     - 1121.9
+     - 1093.0
+     - 1065.3
+   * - ss_hot
+     - 1317.0
+     - 1268.6
+     - 1226.9
+     - 1187.9
+     - 1154.3
+     - 1121.9
+     - 1093.1
+     - 1065.5
+   * - ff_cold
+     - 1475.4
+     - 1420.6
+     - 1372.8
+     - 1328.7
+     - 1289.6
+     - 1252.8
+     - 1220.0
+     - 1189.0
+
+These zeros lie above those of the trim's AC run, which sees the whole source node. With the end-capacitor slip of tests/faults/end_capacitor.patch applied to a copy, ``make layout`` and ``signoff sim signoff/murmix.toml model --corner tt`` give the table 1866.7, 1701.0, 1589.0, 1499.2, 1429.4, 1367.2, 1315.6 and 1268.8 MHz from code 0 to 7, and the trim picks code 7 with its zero at 1242.7 MHz. Row model_notch_bottom (at most 1193 MHz at code 7) catches it, as the entry fault_end_capacitor_model of ``signoff run signoff/murmix.toml``.
+
+Model linearity at tt, with the IF limit taken from the two-tone record above (model/linearity.txt, written by ``make linearity``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Model
+     - Transistors
+   * - 400 MHz line at -40 dBm a tone
+     - -28.41 dBV
+     - -28.35 dBV
+   * - 200 MHz product at -40 dBm a tone
+     - -86.71 dBV
+     - -86.96 dBV
+   * - IIP3, 200 MHz product
+     - -10.82 dBm
+     - -10.72 dBm
+   * - Gain at -20 dBm
+     - 17.29 dB
+     - 17.52 dB
+   * - Gain at -9 dBm
+     - 10.85 dB
+     - 11.07 dB
+   * - Gain at 0 dBm
+     - 2.23 dB
+     - 0.63 dB
+   * - P1dB
+     - -21.46 dBm
+     - -20.17 dBm
+
+The ratio of the two third-order products places the transistors' third-order term at the IF output. The 200 MHz and 800 MHz products differ by 3.2 dB at -40 dBm, as the 400 and 600 MHz lines do (3.1 dB). A term at the gate would have put about 7.6 dB between them, because from the gate the chain converts 1.8 GHz to 200 MHz with 7.4 dB more gain than 2.4 GHz to 800 MHz (the model's chain at tt). The model therefore limits at the IF output. Its compression follows the transistors' within 0.4 dB up to -6 dBm. The 1.3 dB gap in P1dB comes from the interpolation between -30 and -20 dBm, where both curves are about 1 dB down at -20 dBm. At the other corners the model keeps the tt limit, so its intercept there (-9.4 dBm at ss_hot to -12.1 dBm at ff_cold) is not taken from a transistor run.

@@ -57,6 +57,11 @@ class Table:
     def phase_deg(self, frequency_hz: float) -> float:
         return float(self.phases_deg[self.index(frequency_hz)])
 
+    def phasor(self, frequency_hz: float) -> complex:
+        """The line as a complex amplitude against a cosine at time zero."""
+        k = self.index(frequency_hz)
+        return complex(self.magnitudes[k] * np.exp(1j * np.radians(self.phases_deg[k] - 90)))
+
     def level_db(self, frequency_hz: float) -> float:
         amplitude = self.amplitude(frequency_hz)
         if amplitude == 0:

@@ -1,0 +1,306 @@
+Murmix datasheet
+================
+
+Murmix is a double-balanced down-conversion mixer IP for SKY130. It converts RF at 2.0 GHz with a low-side LO at 1.6 GHz to a differential IF at 400 MHz, and rejects the image at 1.2 GHz inside the mixer. A series LC branch across the source nodes of the switching quad has its zero near the image, so that the transconductor's image current flows through the branch instead of the quad. A 3-bit MIM bank on the branch's end capacitors trims the zero at each corner, and the code is a static input. The IF stage drives 200 fF on each pin through source followers.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                  vdd
+        ┌──────────┼────────────────────────────┐
+   murmix_bleed    murmix_ifout: loads, RC, followers ──► if_p, if_n
+    (pfet sources)   ▲ o_p, o_n
+        │       murmix_quad ◄── lo_p, lo_n (MIM coupled, common mode vb_lo)
+        └──► x_p, x_n ──┤
+                        ├── murmix_notch:  x ─Ce+bank─ ln ═[Ln ∥ Cb]═ ln ─Ce+bank─ x
+                        │                                   code0..code2 ──► both banks
+                   murmix_gm ◄── rf_p, rf_n (Lg off core)
+                        └── ls ─[Ls off core]─ lf: long sinks, MIM between the feet
+
+   murmix_bias: iref ──► vbn, vbp, vb_gm, vb_lo
+
+The transconductor, quad, bleeders and notch are drawn (``make layout``). The IF stage and the bias are schematic in every figure below.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - input
+     - 50 uA reference current sunk into the chip
+   * - rf_p, rf_n
+     - input
+     - RF after the off-core gate coils
+   * - ls_p, ls_n
+     - inout
+     - transconductor sources, to the degeneration coils
+   * - lf_p, lf_n
+     - inout
+     - degeneration coil feet, to the sinks
+   * - lo_p, lo_n
+     - input
+     - LO, 0 dBm available differentially from 50 ohm a leg
+   * - ln_p, ln_n
+     - inout
+     - notch coil terminals
+   * - code0, code1, code2
+     - input
+     - static notch code, 1.8 V CMOS with weak pull-downs, code 0 is the highest zero
+   * - if_p, if_n
+     - output
+     - buffered IF, 200 fF load each
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - Process
+     - ss, tt and ff, with the kit's resistor and MIM corners (high with ss, low with ff)
+   * - RF
+     - 1.9 to 2.1 GHz from 50 ohm a leg, -30 dBm available unless stated
+   * - LO
+     - 1.6 GHz sine, 0 dBm available differentially (recorded from -3 to +3 dBm)
+   * - IF load
+     - 200 fF on each pin
+   * - Coils, off core
+     - gate 13.5 nH, degeneration 0.8 nH, notch 8 nH, each with a series resistance for a Q of 8 at 2.0 GHz
+
+Code selection
+--------------
+
+The notch code must be chosen for each part, because the MIM spread moves the zero by about 11 % from the slow to the fast corner. In the figures below the code is picked inside each bench by a short AC run of the whole circuit with the LO at balance. At every code the run takes the ratio of the source-node voltage to the pair's gate-source voltage, finds its minimum between 0.9 and 2.2 GHz, and checks that each code step lowers it. The code whose zero lies nearest 1.23 GHz is kept.
+
+The target is above the image because the quad's conductance and the pair's current vary at twice the LO. They carry image current to 2.0 GHz at the source nodes, where the branch does not short it. A transient sweep of all eight codes (``make codesweep``, extracted) finds the best image rejection with the AC zero near 1.23 GHz at every corner, and the trimmed code is within 0.07 dB of the best one.
+
+On silicon the same choice is made by measuring the IF output with an equal tone at 1.2 GHz at each of the eight codes and keeping the code with the smallest output. A start-up search that does this from an on-chip image tone is later work.
+
+.. list-table:: Code picked at each corner
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Corner
+     - Code
+     - AC zero (MHz)
+   * - tt
+     - 3
+     - 1236.9
+   * - ss_cold (1.62 V, -20 C)
+     - 2
+     - 1210.4
+   * - ss_hot (1.62 V, 85 C)
+     - 1
+     - 1249.7
+   * - ff_cold (1.98 V, -20 C)
+     - 5
+     - 1238.7
+
+Characteristics
+---------------
+
+Minimum, typical and maximum are taken over the four corners tt, ss_cold, ss_hot and ff_cold, typical being tt. Rejection and offsets are given after code selection. The sources are marked:
+
+- extracted: the four drawn blocks extracted by Magic (capacitance only), IF stage and bias schematic, run by ``signoff run signoff/murmix.toml`` unless another command is named;
+- schematic: every block from spice/ with the floorplan's wire loads;
+- model: the real-number model with the parameters of that corner's block runs, run by ``make modelrecords``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 7 17
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Conversion gain
+     - 2.0 GHz to 400 MHz
+     - 17.4
+     - 18.5
+     - 19.5
+     - dB
+     - extracted
+   * - Image rejection
+     - equal tones at 2.0 and 1.2 GHz
+     - 14.9
+     - 16.2
+     - 16.2
+     - dB
+     - extracted
+   * - Image rejection over the IF band
+     - IF 300 to 500 MHz, worst point
+     - 11.8
+     - 13.6
+     - 13.6
+     - dB
+     - model
+   * - Spur margin
+     - 400 MHz line above every other 200 MHz grid line to 2.0 GHz
+     - 50.5
+     - 54.7
+     - 55.7
+     - dB
+     - extracted
+   * - IF -3 dB bandwidth
+     - 200 fF a pin, ss_hot only
+     - 676
+     -
+     -
+     - MHz
+     - extracted
+   * - S11
+     - worst over 1.9 to 2.1 GHz
+     - -14.29
+     - -12.55
+     - -12.15
+     - dB
+     - extracted
+   * - LO line below the IF line
+     - tt, 30 mismatch samples
+     - 35.3
+     - 45.5 (mean)
+     - 53.1
+     - dB
+     - extracted
+   * - DC offset at the IF output
+     - tt, 30 mismatch samples, magnitude
+     - 
+     - 7.1 (mean)
+     - 16.3
+     - mV
+     - extracted
+   * - Power
+     - supply and reference, LO source excluded
+     - 5.74
+     - 6.64
+     - 7.26
+     - mW
+     - extracted
+   * - SSB noise figure
+     - an estimate from .noise, 3 dB added for the image band
+     - 8.6
+     - 9.1
+     - 10.0
+     - dB
+     - extracted
+   * - Input third-order intercept
+     - tt, tones at 2.0 and 2.2 GHz, 200 MHz product
+     -
+     - -10.7
+     -
+     - dBm
+     - extracted, ``make linearity``
+   * - Input 1 dB compression
+     - tt, 2.0 GHz
+     -
+     - -20.2
+     -
+     - dBm
+     - extracted, ``make linearity``
+   * - Common-mode kick decay
+     - 0.1 V under both RF legs, LO off and on
+     - 48.5
+     - 50.2
+     - 54.0
+     - dB
+     - extracted
+
+The power row of the specification is judged at tt. The minimum and maximum power come from the same conversion runs at the other corners. The minimum of image rejection over the IF band is at ss_cold, where the trimmed code 2 falls to 11.8 dB at 300 MHz (image at 1.3 GHz).
+
+Model
+-----
+
+model/murmix.sv is a real-number SystemVerilog model for chip simulation. Its ports are rf_p, rf_n, lo_p and lo_n (the emfs of the 50 ohm sources, in volts), code (3 bits) and if_p, if_n (the IF about its bias, into 200 fF). It includes murmix_params.svh, which the model bench writes for a corner from the block runs of that corner: the transconductor's AC run, the notch network's AC run at every code, and a transient of the quad with the LO running, test currents at its sources and an RF tone. The equations are those of one side of the differential circuit:
+
+- a second-order input network from the source emf to the pair, with its transconductance;
+- the pair's current modulated at twice the LO, and its drain admittance with the input resonance seen through Cgd;
+- the source node, with the quad's conductance and capacitance varying at twice the LO, and the notch branch of the selected code from its zero, Q and pole;
+- the quad's output current as the source-node voltage times a commutation term at the LO;
+- a second-order IF low-pass with the LO running, and a tanh limit at the output whose third-order term gives the intercept of the tt two-tone run.
+
+The LO phase is taken from the LO emf and its slope, so the model expects a 0 dBm sine at 1.6 GHz. It has no noise, no DC operating point, no mismatch and no LO feedthrough. Its fixed step is 0.5 ps.
+
+.. list-table:: Model against the transistors
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Model
+     - Extracted
+     - Command
+   * - Conversion gain at tt
+     - 18.46 dB
+     - 18.54 dB
+     - ``signoff run signoff/murmix.toml`` (row model_agreement)
+   * - Conversion gain, worst corner (ss_hot)
+     - 17.29 dB
+     - 17.36 dB
+     - ``make modelrecords``
+   * - Image rejection, every code at every corner
+     - within 0.81 dB
+     -
+     - ``make modelrecords``, ``make codesweep``
+   * - Input third-order intercept at tt
+     - -10.8 dBm
+     - -10.7 dBm
+     - ``make modelrecords``, ``make linearity``
+   * - Input 1 dB compression at tt
+     - -21.5 dBm
+     - -20.2 dBm
+     - ``make modelrecords``, ``make linearity``
+
+The compression point is read by linear interpolation between -30 and -20 dBm in both, where the model's gain is 1.17 dB down at -20 dBm and the transistors' 1.02 dB. The limit is the tt record's at every corner, so the model's intercept at the other corners is not taken from a transistor run.
+
+Plots
+-----
+
+.. figure:: murmix_image_rejection.png
+
+   Image rejection against IF frequency at every code, tt, with the trimmed code drawn bold (model, ``make modelrecords``).
+
+.. figure:: murmix_gain.png
+
+   Conversion gain against IF frequency at the trimmed code, LO fixed at 1.6 GHz (model, ``make modelrecords``).
+
+.. figure:: murmix_s11.png
+
+   S11 against frequency at the trimmed code, every corner (extracted, ``make s11curve``).
+
+.. figure:: murmix_gm.png
+
+   Transconductor layout (``make layout``).
+
+.. figure:: murmix_quad.png
+
+   Quad layout.
+
+.. figure:: murmix_bleed.png
+
+   Bleeder layout.
+
+.. figure:: murmix_notch.png
+
+   Notch network layout.
+
+The plots are drawn by ``make plots`` from the records in build/records.

@@ -29,34 +29,38 @@ Figures from `signoff run signoff/murmix.toml` (extracted: the four core blocks 
 | Image rejection | at least 10 dB (13 dB stretch) | 15.4 dB | 16.2 dB | 14.9 dB at ss_cold | conversion |
 | Spur margin of the 400 MHz line | at least 20 dB | 56.3 dB | 54.7 dB | 50.5 dB at ff_cold | conversion |
 | Power, tt only | at most 13 mW | 6.38 mW | 6.64 mW | | conversion |
-| Worst S11, 1.9 to 2.1 GHz, trimmed code | at most -7 dB | -6.2 dB (missed) | -12.6 dB | -12.1 dB at ff_cold | s11 |
+| Worst S11, 1.9 to 2.1 GHz, trimmed code | at most -7 dB | -6.2 dB (missed) | -12.55 dB | -12.15 dB at ff_cold | s11 |
 | IF -3 dB bandwidth, judged at ss_hot | at least 500 MHz | 572 MHz | | 676 MHz at ss_hot | ifband |
 | LO line below IF, tt, worst mismatch sample | at least 30 dB | 34.5 dB (300 samples) | 35.3 dB (30 samples) | | loleak |
 | SSB noise figure, an estimate from .noise | at most 12 dB (stretch) | 8.6 dB | 9.1 dB | 10.0 dB at ss_hot | noise |
 | Common-mode kick decay (own row) | at least 20 dB | 53.3 dB | 50.2 dB | 48.5 dB at ff_cold | cmkick |
 | Trimmed code (own row) | 1 to 6 | 4 | 3 | 1 at ss_hot, 5 at ff_cold | s11 |
-| Model gain against transistors | within 1 dB | | | | none yet, pending |
+| Model gain against transistors, tt | within 1 dB | | 0.08 dB (model 18.46 dB) | | model |
+| Input third-order intercept, tt | | | -10.7 dBm | | twotone, `make linearity` |
+| Input 1 dB compression, tt | | | -20.2 dBm | | compression, `make linearity` |
 
 The gate coil is set for the extracted transconductor, whose DC blocks and wiring put about 50 fF from each gate to ground. Without that capacitance the schematic is matched above the band, and its S11 misses -7 dB (-6.2 dB at tt, -7.1 dB at ss_cold). The rows bind S11 to the extracted circuit, where it is met at every corner.
 
+The real-number model (model/murmix.sv) takes its parameters from block runs at the corner it is run at. Against the extracted transistors it gives the gain within 0.14 dB at every corner and the image rejection of every code within 0.81 dB at every corner (`make modelrecords` beside `make codesweep`). Its long records, image rejection over the IF band at every code and gain against IF, are in doc/records.rst, and doc/datasheet.rst gives every figure with its minimum, typical and maximum over the corners.
+
 The drawn core, `signoff run signoff/murmix_core.toml`, ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match on all four blocks, and their own rows met at every corner (transconductance at least 22.9 mS against 17 mS, commutation at least -4.9 dB against -5.9 dB, bleeder current 0.35 to 0.37 mA against 0.31 to 0.44 mA with at most 4.5 uA between the sides over 30 samples, notch zeros reaching 1304 MHz and 1177 MHz against 1267 and 1193 MHz).
 
-signoff/pending lists what is open: the model and its agreement row, and the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (see doc/design_notes.rst). Each planted slip is caught by some row: the IF capacitor four times too large by if_bandwidth, the end-capacitor slip by trim_range and by the drawn notch's notch_bottom, and a swapped quad cross-connection by the LVS of murmix_quad.
+`signoff run signoff/murmix.toml` ends SIGNOFF OPEN, because signoff/pending holds one listed miss: the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (see doc/design_notes.rst). Every other row and fault passes. Each planted slip is caught by some row: the IF capacitor four times too large by if_bandwidth, the end-capacitor slip by trim_range, by the model's notch table (model_notch_bottom) and by the drawn notch's notch_bottom, and a swapped quad cross-connection by the LVS of murmix_quad.
 
 ## Set-up and use
 
-A machine with ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3.11, GNU make and `signoff` needs two commands, in this order:
+A machine with ngspice, Magic, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11, GNU make and `signoff` needs two commands, in this order:
 
 ```
 make sim     # draws the core, then the conversion bench at tt: gain_db, image_rejection_db, spur_margin_db, power_mw
 make test    # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the pinned Python packages of requirements.txt first. `.ci/run` also installs the system packages that the tests call (make and patch) and then runs `make test`.
+Both install the pinned Python packages of requirements.txt first. `.ci/run` also installs the system packages that the tests call (make, patch and iverilog) and then runs `make test`.
 
 `signoff` is the project's sign-off command and a tool that Murmix needs. It runs the benches at every corner of the specification and judges the figures. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending. `signoff/murmix.toml` holds every row of the specification on the whole circuit, and `signoff/murmix_core.toml` judges the drawn blocks: DRC, LVS, extraction and one row on each block alone.
 
-Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `crossings`, `mismatch`, `lolevel`, `lowave`, `ifcap30` and `share`. `make plots` draws the layout pictures in doc/.
+Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `crossings`, `mismatch`, `lolevel`, `lowave`, `ifcap30`, `share`, `linearity`, `modelrecords` and `s11curve` (`make records` runs them all). `make plots` draws the layout pictures and, from the records in build/records, the curves of the datasheet; it installs matplotlib from doc/requirements.txt.
 
 ## Ports
 
@@ -80,6 +84,7 @@ Longer runs are make targets whose results are kept in doc/records.rst: `make co
 | layout/ | one Magic Tcl script a drawn block |
 | benches/ | ngspice decks, the shared fixture, the coil model and the notch trim |
 | measure/ | the raw-file and Fourier-table readers, the IF bandwidth fit and each bench's figures |
+| model/ | the real-number model murmix.sv, its testbench, the block runs and the model bench |
 | tests/ | pytest tests, with the project's own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the copied limits, the two configurations, the crossing corners of the records and the open items |
-| doc/ | design review, design notes, layout, records and the layout pictures with their script |
+| doc/ | datasheet, design review, design notes, layout, records, and the plots with their scripts |
