@@ -51,6 +51,7 @@ s11            tt         extracted core  12 s
 cmkick         tt         extracted core  91 s
 ifband         ss_hot     extracted core  162 s
 codesweep      4 corners  extracted core  2445 s
+model          tt         extracted core  152 s
 lowave         tt         schematic       3.5 s
 core_gm        tt         extracted       3.9 s
 core_quad      tt         extracted       4.1 s
@@ -58,7 +59,7 @@ core_bleed     tt, 30 x   extracted       9.2 s
 core_notch     tt         extracted       2.1 s
 =============  =========  ==============  =========
 
-The ifband figure is that of ``make ifcap30``, the same bench at the same corner on a patched copy. ``make signoff`` (``signoff run`` on both configurations, every row at every corner, 30 mismatch samples and the planted faults included) took 9.0 minutes of wall time and 48 minutes of CPU on 8 cores. The whole ``.ci/run`` on a clean clone with an empty HOME (pytest, the layout build, then both configurations) took 8.3 minutes of wall time and 45 minutes of CPU, and ``make sim`` before it 81 s. Neither was run on 2 cores; from the CPU time they would take about 25 minutes there.
+The ifband figure is that of ``make ifcap30``, the same bench at the same corner on a patched copy. The model bench's time is that of its first version, measured with ``time``: about 80 s for the quad run, 80 s for the transistor conversion and a few seconds for the AC runs and Icarus. The whole ``.ci/run`` on a clean clone with an empty HOME (pytest, the layout build, then both configurations, with the model bench and its fault) took 11.1 minutes of wall time and 61 minutes of CPU on 8 cores. It was not run on 2 cores; from the CPU time it would take about 32 minutes there.
 
 Trim target
 -----------
@@ -123,7 +124,7 @@ The notch branch as an end capacitor with a parallel loss and a tank of capacita
 Model: start-up file and include path
 -------------------------------------
 
-Block runs started by hand, outside signoff, read the kit without signoff's start-up file (ngbehavior=hsa) and gave a transconductance 4 % low. The model bench runs inside signoff's environment, and so does every figure below. A stale murmix_params.svh in the shell's folder was also taken by iverilog ahead of the run's own, so the model is compiled in the run folder.
+Block runs started by hand, outside signoff, read the kit without signoff's start-up file (ngbehavior=hsa) and gave a transconductance about 4.5 % low. The model bench runs inside signoff's environment, and so does every figure below. A stale murmix_params.svh in the shell's folder was also taken by iverilog ahead of the run's own, so the model is compiled in the run folder.
 
 Model: read windows
 -------------------
