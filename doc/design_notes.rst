@@ -109,12 +109,12 @@ The first model took the quad's conversion from test currents injected at the so
 Model: the IF stage at balance
 ------------------------------
 
-An AC run of the IF stage with the quad at balance read the transimpedance at 400 MHz 1.8 dB below the value seen with the LO running (612 against 752 ohm). At balance both switches of a side conduct and load the drains through each other, and with the sources AC-shorted the loss was larger still. The IF response is therefore fitted to the six IF lines of the quad run, where the LO runs as in the circuit.
+An AC run of the IF stage with the quad at balance read the transimpedance at 400 MHz 1.9 dB below the value seen with the LO running (603 against 753 ohm at tt, the ac and quad runs of ``make modelrecords``). At balance both switches of a side conduct and load the drains through each other. The IF response is therefore fitted to the six IF lines of the quad run, where the LO runs as in the circuit.
 
 Model: the pair's output admittance
 -----------------------------------
 
-A constant conductance and capacitance for the pair's drains, taken at 2.0 GHz, left the node 0.4 pF short at 1.2 GHz. The pair's drain admittance carries the input resonance through Cgd, so the model fits it with a conductance, a capacitance and one resonance (2.2 GHz, Q of 2.2 at tt), within 0.3 dB from 0.8 to 2.9 GHz. A physical fit of the gate network (source, coils, Cin, Cgs, Cgd) to both two-port terms missed by about 1 dB and was dropped.
+A constant conductance and capacitance for the pair's drains, taken at 2.0 GHz, would put about 0.3 pF too much on the node at 1.2 GHz (the pair's AC run at tt reads 0.69 pF at 2.0 GHz and 0.40 pF at 1.2 GHz). The pair's drain admittance carries the input resonance through Cgd, so the model fits it with a conductance, a capacitance and one resonance (2.2 GHz, Q of 2.2 at tt), within 0.3 dB from 0.8 to 2.9 GHz. A physical fit of the gate network (source, coils, Cin, Cgs, Cgd) to both two-port terms missed by about 1 dB and was dropped.
 
 Model: the notch fit
 --------------------
@@ -124,7 +124,7 @@ The notch branch as an end capacitor with a parallel loss and a tank of capacita
 Model: start-up file and include path
 -------------------------------------
 
-Block runs started by hand, outside signoff, read the kit without signoff's start-up file (ngbehavior=hsa) and gave a transconductance about 4.5 % low. The model bench runs inside signoff's environment, and so does every figure below. A stale murmix_params.svh in the shell's folder was also taken by iverilog ahead of the run's own, so the model is compiled in the run folder.
+Block runs started by hand, outside signoff, read the kit without signoff's start-up file (ngbehavior=hsa) and gave a transconductance about 4.5 % low. The model bench runs inside signoff's environment, and every model figure in these documents comes from it. A stale murmix_params.svh in the shell's folder was also taken by iverilog ahead of the run's own, so the model is compiled in the run folder.
 
 Model: read windows
 -------------------
