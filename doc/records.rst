@@ -422,7 +422,7 @@ The small-signal gain (``gain_small_db``) is the gain at -30 dBm, 18.54 dB. The 
 Model against the transistors
 -----------------------------
 
-``make modelrecords`` runs the model bench at every corner with its long records (``signoff sim signoff/murmix.toml modelrecords --corner tt,ss_cold,ss_hot,ff_cold``). Each corner makes its own block runs on the extracted core, writes murmix_params.svh and runs the model in Icarus. The CSV files behind the plots are written to build/records. The transistor figures beside them are those of the code sweep above (``make codesweep``) and of ``signoff run signoff/murmix.toml``.
+``make modelrecords`` runs the model bench at every corner with its long records (``signoff sim signoff/murmix.toml modelrecords --corner tt,ss_cold,ss_hot,ff_cold``). Each corner makes its own block runs on the extracted core, writes murmix_params.svh and runs the model in Icarus. The CSV files behind the plots are written to build/records. ``make linearity modelrecords s11curve plots`` was also run on a clean clone after its CI run, and rewrote model/linearity.txt, the CSV files and the plots byte for byte. The transistor figures beside them are those of the code sweep above (``make codesweep``) and of ``signoff run signoff/murmix.toml``.
 
 Image rejection at 400 MHz at every code, model above and transistors below:
 
