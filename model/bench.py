@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -72,7 +71,7 @@ def fit(folder: Path, logs: dict[str, str]) -> dict:
 
     f, gm = params.read_sweep(folder / "gm.txt")
     band = (f >= 1.0e9) & (f <= 2.4e9)
-    gm_siemens, input_hz, input_q, gm_worst = params.fit_low_pass(f[band], gm[band])
+    gm_siemens, input_hz, input_q, _ = params.fit_low_pass(f[band], gm[band])
     pair = params.fit_pair(*params.read_sweep(folder / "ypair.txt"))
     notches = [params.fit_notch(*params.read_sweep(folder / f"notch{code}.txt"), henry, ohm)
                for code in params.CODES]
@@ -82,7 +81,7 @@ def fit(folder: Path, logs: dict[str, str]) -> dict:
         check_settled(tables[f"x_{run}"], tables[f"early_{run}"], hz)
         check_settled(tables[f"if_{run}"], tables[f"earlyif_{run}"], 0.4e9)
     code, notch_mhz = trimmed_code(logs["quad"])
-    quad = params.conversion(tables, quad_deck["itest"], notches[code], henry, ohm, pair)
+    quad = params.conversion(tables, quad_deck["itest"], fixture["flo"], notches[code], henry, ohm, pair)
 
     # the pair's transconductance with the lo running, against its ac run at balance
     ratio = np.mean([quad["norton_rf"][hz] / abs(params.low_pass(hz, gm_siemens, input_hz, input_q))
@@ -95,8 +94,7 @@ def fit(folder: Path, logs: dict[str, str]) -> dict:
     if_limit = np.sqrt(lines / 4 * 10 ** ((record["iip3_dbm"] - record["pin_m40_dbm"]) / 10))
 
     return {"code": code, "notch_mhz": notch_mhz, "lo_hz": fixture["flo"], "lo_volt": 2 * fixture["alo"],
-            "gm": gm_siemens * ratio, "gm_ratio": ratio, "input_hz": input_hz, "input_q": input_q,
-            "gm_worst_db": gm_worst, "if_limit": if_limit, "pair": pair, "notches": notches,
+            "gm": gm_siemens * ratio, "input_hz": input_hz, "input_q": input_q, "if_limit": if_limit, "pair": pair, "notches": notches,
             "henry": henry, "ohm": ohm, "quad": quad}
 
 
@@ -172,7 +170,7 @@ def transistor_gain(folder: Path, header: Path, netlist: Path) -> float:
     return ToneRun(tables, "2000", 2.0e9).gain_db
 
 
-def records(model: Model, p: dict, corner: str, folder: Path) -> dict:
+def records(model: Model, p: dict, corner: str) -> dict:
     """The long records of the corner, written as CSV files under build/records."""
     out = ROOT / "build" / "records"
     out.mkdir(parents=True, exist_ok=True)
@@ -235,7 +233,7 @@ def main() -> None:
     gain = model.gain_db(code, 2.0e9, lo_hz)
     values |= {"model_gain_db": gain, "model_image_rejection_db": gain - model.gain_db(code, 1.2e9, lo_hz)}
     if "--records" in sys.argv:
-        values |= records(model, p, corner, folder)
+        values |= records(model, p, corner)
     else:
         transistors = transistor_gain(folder, header, netlist)
         values |= {"transistor_gain_db": transistors, "gain_error_db": abs(gain - transistors)}

@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure.bench import check_log
+
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
@@ -37,6 +39,7 @@ def cell_files(cells):
 def inline(path: Path, cells, seen=()) -> str:
     """The deck with every .include read in place, and the cells' own files left out."""
     path = path.resolve()
+    dropped = cell_files(cells)
     if path in seen:
         raise DeckError(f"{path} includes itself")
     lines = []
@@ -46,7 +49,7 @@ def inline(path: Path, cells, seen=()) -> str:
             lines.append(line)
             continue
         target = (path.parent / match[1]).resolve()
-        if target in cell_files(cells):
+        if target in dropped:
             continue
         if not target.is_file():
             raise DeckError(f"{path}: included file {target} is missing")
@@ -86,10 +89,8 @@ def run(deck: Path, minutes: float = 20) -> str:
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise DeckError(f"{log}: ngspice exited with {done.returncode}")
-    errors = ERROR.findall(text)
-    if errors:
-        first = next(line for line in text.splitlines() if ERROR.search(line))
+    first = next((line for line in text.splitlines() if ERROR.search(line)), None)
+    if first is not None:
         raise DeckError(f"{log}: {first.strip()}")
-    if "Transient op" in text:
-        raise DeckError(f"{log}: the operating point converged only by ngspice's transient fallback")
+    check_log(log.parent, log.name)
     return text

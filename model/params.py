@@ -11,7 +11,6 @@ import numpy as np
 
 from measure.fourier import Table
 
-LO_HZ = 1.6e9
 CODES = range(8)
 REFERENCE_HZ = 2.0e9
 # a fit further than this from its run anywhere in the sweep is refused
@@ -182,7 +181,8 @@ def solve_pair(first, second):
     return np.linalg.solve(matrix, [first[1], second[1]])
 
 
-def conversion(tables: dict[str, Table], itest: float, notch: dict, henry: float, ohm: float, pair: dict):
+def conversion(tables: dict[str, Table], itest: float, lo_hz: float, notch: dict, henry: float, ohm: float,
+               pair: dict):
     """The quad's and pair's conversion terms and the rest of the source node, from the quad runs.
 
     Run 1200 drives a test current at 1.2 GHz into the source nodes and an rf tone at 1.4 GHz;
@@ -224,7 +224,7 @@ def conversion(tables: dict[str, Table], itest: float, notch: dict, henry: float
     terms = []
     gm_ratio = []
     for run, rf_hz in ((1200, 1.4e9), (2000, 2.2e9)):
-        image_hz = 2 * LO_HZ - rf_hz
+        image_hz = 2 * lo_hz - rf_hz
         norton = line("id", run, rf_hz) + pair_admittance(pair["p"], rf_hz) * line("x", run, rf_hz)
         translated = line("id", run, image_hz) + pair_admittance(pair["p"], image_hz) * line("x", run, image_hz)
         terms.append((rf_hz, translated / np.conj(norton)))
@@ -239,9 +239,9 @@ def conversion(tables: dict[str, Table], itest: float, notch: dict, henry: float
         for hz in lines:
             if_f.append(hz)
             if_z.append(line("if", run, hz) / line("io", run, hz))
-    if_gain, if_hz_fit, if_q, if_worst = fit_low_pass(np.array(if_f), np.array(if_z))
+    if_gain, if_hz_fit, if_q, _ = fit_low_pass(np.array(if_f), np.array(if_z))
 
     return {"g0": g0, "farad": farad, "g2": g2, "c2": c2, "h": h,
             "node_siemens": node_siemens, "node_farad": node_farad,
             "m": m, "n": n, "norton_rf": dict(zip((1.4e9, 2.2e9), gm_ratio)),
-            "if_ohm": if_gain, "if_hz": if_hz_fit, "if_q": if_q, "if_worst_db": if_worst}
+            "if_ohm": if_gain, "if_hz": if_hz_fit, "if_q": if_q}
