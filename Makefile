@@ -5,7 +5,7 @@ PYTHON := python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/murmix_*.tcl))
 
-.PHONY: all sim test deps pytest layout signoff records codesweep crossings mismatch lolevel lowave ifcap30 share linearity modelrecords s11curve plots cases
+.PHONY: all sim test deps pytest layout signoff records codesweep bandedge crossings mismatch lolevel lowave ifcap30 share linearity modelrecords s11curve plots cases
 
 all: test
 
@@ -34,14 +34,18 @@ signoff: layout
 # recorded runs, outside CI
 CROSSINGS := signoff/records/crossings.toml
 
-records: codesweep crossings mismatch lolevel lowave ifcap30 share linearity modelrecords s11curve
+records: codesweep bandedge crossings mismatch lolevel lowave ifcap30 share linearity modelrecords s11curve
 
 codesweep: layout
 	signoff sim $(MAIN) codesweep --corner tt,ss_cold,ss_hot,ff_cold
 
+# image rejection at if 300 and 500 MHz
+bandedge: layout
+	signoff sim $(MAIN) bandedge --corner tt,ss_cold,ss_hot,ff_cold
+
 # every bench runs, and the target fails if any of them did
 crossings: layout
-	status=0; for bench in conversion s11 ifband cmkick; do \
+	status=0; for bench in conversion s11 ifband cmkick quadcurrent; do \
 	  signoff sim $(CROSSINGS) $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high || status=1; \
 	done; exit $$status
 
@@ -55,7 +59,7 @@ lolevel: layout
 	signoff sim $(MAIN) conversion --corner tt,ss_cold --at alo=0.3166,0.4472,0.6317
 
 lowave:
-	signoff sim $(MAIN) lowave --corner tt,ff_cold --schematic
+	signoff sim $(MAIN) lowave --corner tt,ss_cold,ss_hot,ff_cold --schematic
 
 # the ifband row at ss_hot on a copy whose IF low-pass capacitor is 30 % larger
 ifcap30: layout
@@ -64,14 +68,14 @@ ifcap30: layout
 	cd build/ifcap30 && patch -p1 < tests/cases/if_capacitor_30.patch && signoff sim signoff/murmix.toml ifband --corner ss_hot
 
 share:
-	signoff sim $(MAIN) share --corner tt,ss_cold --schematic
+	signoff sim $(MAIN) share --corner tt,ss_cold,ss_hot,ff_cold --schematic
 
-# intercept and compression at tt. both benches run, and the target fails if either did.
+# intercept and compression at tt and ff_cold. both benches run, and the target fails if either did.
 # the intercept is kept in model/linearity.txt for the model's third-order term
 TWOTONE_LOG := build/signoff/murmix.sim.twotone/spec/twotone/tt/post.log
 linearity: layout
 	status=0; for bench in twotone compression; do \
-	  signoff sim $(MAIN) $$bench --corner tt || status=1; \
+	  signoff sim $(MAIN) $$bench --corner tt,ff_cold || status=1; \
 	done; exit $$status
 	grep -E '^(iip3_dbm|pin_m40_dbm|if400_m40_dbv|if600_m40_dbv) = ' $(TWOTONE_LOG) > build/linearity.txt
 	test $$(wc -l < build/linearity.txt) -eq 4

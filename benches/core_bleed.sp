@@ -10,8 +10,8 @@ Iref vdd iref 50u
 Vx_p x_p 0 0.6
 Vx_n x_n 0 0.6
 
-Xdut vdd x_p x_n vbp murmix_bleed
-Xbias vdd iref vbn vbp vb_gm vb_lo 0 murmix_bias
+Xdut vdd x_p x_n vbp vbc murmix_bleed
+Xbias vdd iref vbn vbp vbc vb_gm vb_lo 0 murmix_bias
 
 .control
 optran 1 1 1 0 0 0

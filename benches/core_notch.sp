@@ -12,11 +12,11 @@ Vc2 code2 0 {vdd*floor(code/4)}
 * to its dc level, and the capacitance of pair, quad and bleeder
 Ix_p 0 x_p dc 0 ac 0.5
 Ix_n 0 x_n dc 0 ac 0.5 180
-Rx_p x_p xdc 50
-Rx_n x_n xdc 50
+Rx_p x_p xdc 270
+Rx_n x_n xdc 270
 Vxdc xdc 0 0.6
-Cx_p x_p 0 0.35p
-Cx_n x_n 0 0.35p
+Cx_p x_p 0 0.2p
+Cx_n x_n 0 0.2p
 
 Xdut x_p x_n ln_p ln_n code0 code1 code2 vdd 0 murmix_notch
 Xln ln_p ln_n coil l={lnotch}

@@ -9,10 +9,10 @@ Iref vdd iref 50u
 
 * transconductor and bleeders: dc current of a side less the bleeder's, signal current
 * of -30 dBm rf, and the drain capacitance of pair and bleeder
-Ix_p xs_p 0 dc 0.875m sin(0.875m 0.2m 2g)
-Ix_n xs_n 0 dc 0.875m sin(0.875m -0.2m 2g)
-Cx_p xs_p 0 0.25p
-Cx_n xs_n 0 0.25p
+Ix_p xs_p 0 dc 0.57m sin(0.57m 0.2m 2g)
+Ix_n xs_n 0 dc 0.57m sin(0.57m -0.2m 2g)
+Cx_p xs_p 0 0.15p
+Cx_n xs_n 0 0.15p
 
 * current into the quad, and out of it into the loads
 Vin_p xs_p x_p 0
@@ -30,7 +30,7 @@ Xdut x_p x_n lo_p lo_n vb_lo o_p o_n 0 murmix_quad
 Xifout vdd ol_p ol_n if_p if_n vbn 0 murmix_ifout
 Cif_p if_p 0 200f
 Cif_n if_n 0 200f
-Xbias vdd iref vbn vbp vb_gm vb_lo 0 murmix_bias
+Xbias vdd iref vbn vbp vbc vb_gm vb_lo 0 murmix_bias
 
 .control
 optran 1 1 1 0 0 0

@@ -6,4 +6,4 @@ Vsense n b 0
 .ends coil
 
 * coil values, set for the extracted input
-.param lgate=13.5n lsrc=0.8n lnotch=8n
+.param lgate=13.5n lsrc=0.8n lnotch=4n

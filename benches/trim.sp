@@ -2,7 +2,7 @@
 * no transient operating point, so a failed bias stops the deck
 optran 1 1 1 0 0 0
 
-* notch of the source-node impedance at every code. the target is 1.23 GHz, not
+* notch of the source-node impedance at every code. the target is 1.24 GHz, not
 * the image, because the quad also carries the image to 2.0 GHz at the source
 * nodes (3.2 - 1.2 GHz), which a frozen-quad ac run cannot see. the transient
 * code sweep (make codesweep) puts the best rejection there at every corner.
@@ -20,7 +20,7 @@ while $step < 8
   if zero > $previous * 0.995
     echo "Error: notch code $step does not lower the zero below $previous Hz"
   end
-  let distance = abs(zero - 1.23e9)
+  let distance = abs(zero - 1.24e9)
   if distance < $bestdist
     set bestdist = "$&distance"
     set best = $step

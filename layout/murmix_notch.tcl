@@ -1,10 +1,11 @@
-# fixed end capacitors, one per side
-set end_p 29.4
-set end_n 29.4
+# fixed end capacitors, two units a side
+set end_p 28.6
+set end_n 28.6
 
-# bank units and switch fingers, bit 0 to bit 2
-set bank_unit {10 14.1 20}
-set bank_fingers {4 8 16}
+# bank units per bit and switch fingers, bit 0 to bit 2
+set bank_unit 14.14
+set bank_count {1 2 4}
+set bank_fingers {8 16 32}
 set finger_width 5
 set pole_unit 17.3
 
@@ -54,17 +55,20 @@ proc place {device name x y flip args} {
 proc half_width {unit} {expr {($unit + 1.86) / 2.0}}
 proc half_height {unit} {expr {($unit + 0.4) / 2.0}}
 
-set gap 1.2
-set axis_gap [expr {[half_width $pole_unit] + $gap}]
-set bank_edge 0
-foreach unit $bank_unit {
-    set bank_edge [expr {max($bank_edge, $axis_gap + 2 * [half_width $unit])}]
-}
-
 proc ring_centre {fingers} {expr {($fingers - 1) * 0.24 + 0.81}}
 
+# top row: pole units either side of the axis, then two end capacitors a side
+set gap 1.2
+set pole_half [half_width $pole_unit]
+set pole_x [expr {$gap / 2.0 + $pole_half}]
+set pole_y [expr {-[half_height $pole_unit]}]
+set axis_gap [expr {$gap / 2.0 + 2 * $pole_half + $gap}]
+set row_edge [expr {$axis_gap + 4 * [half_width [expr {max($end_p, $end_n)}]] + $gap}]
+
 # switch column, seen from the n side, set by the widest switch
+# it ends under the outer end capacitor, with 10.17 um of lanes, bus, ground and resistors besides the switch
 set widest_ring [ring_centre [tcl::mathfunc::max {*}$bank_fingers]]
+set bank_edge [expr {$row_edge - 2 * $widest_ring - 10.17}]
 set switch_half_height [expr {$finger_width / 2.0 + 1.0}]
 set via_offset [expr {0.3 * $finger_width}]
 set lane_x {}
@@ -78,23 +82,34 @@ foreach k {0 1 2} {lappend rk_x [expr {$vss_x + 0.74 + (2 - $k) * 1.48}]}
 set off_x {}
 foreach k {0 1 2} {lappend off_x [expr {[lindex $rk_x 0] + 1.3 + $k * 0.6}]}
 
-# bank rows of both sides
+# bank in two columns, whose top plates meet under the source node trunk
+set bank_half [half_width $bank_unit]
+set bank_row [half_height $bank_unit]
+set bank_outer [expr {$bank_edge - $bank_half}]
+set bank_inner [expr {$bank_edge - 3 * $bank_half - $gap}]
+set trunk [expr {$bank_edge - 2 * $bank_half - $gap / 2.0}]
+
+# bank rows of both sides, bit 2 on top
 foreach side {p n} {
     set end_bottom($side) [expr {-2 * [half_height [set end_$side]]}]
     set top [expr {$end_bottom($side) - $gap}]
     foreach k {2 1 0} {
-        set h [half_height [lindex $bank_unit $k]]
+        set rows [expr {([lindex $bank_count $k] + 1) / 2}]
+        set height [expr {$rows * 2 * $bank_row + ($rows - 1) * $gap}]
         if {$k == 1} {
             # room for the coil-terminal resistor between the two upper switches
-            set top [expr {min($top, $bank_y($side,2) - 2 * $switch_half_height - 10.4 + $h)}]
+            set top [expr {min($top, $bank_y($side,2) - 2 * $switch_half_height - 10.4 + $height / 2.0)}]
         }
-        set bank_y($side,$k) [expr {$top - $h}]
-        set top [expr {$bank_y($side,$k) - $h - $gap}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set row_y($side,$k,$row) [expr {$top - $bank_row - $row * (2 * $bank_row + $gap)}]
+        }
+        set bank_y($side,$k) [expr {$top - $height / 2.0}]
+        set top [expr {$top - $height - $gap}]
     }
 }
 set band_top 0
 foreach side {p n} {
-    set low [expr {$bank_y($side,0) - max([half_height [lindex $bank_unit 0]], $switch_half_height + 0.2)}]
+    set low [expr {$bank_y($side,0) - max($bank_row, $switch_half_height + 0.2)}]
     set band_top [expr {min($band_top, $low - 1.0)}]
 }
 set line_y {}
@@ -105,14 +120,10 @@ set rail_top [expr {$band_top - 5.2}]
 set bottom [expr {$rail_top - 1.0}]
 set top_edge 1.0
 
-# pole capacitor on the axis, bottom plate towards the n side
-set pole_half [half_width $pole_unit]
-place sky130_fd_pr__cap_mim_m3_1 XCb 0 [expr {-[half_height $pole_unit]}] 0 \
-    w $pole_unit l $pole_unit
-
 proc side {side} {
-    global axis_gap bank_edge pole_half bank_unit bank_fingers bank_y end_bottom finger_width \
-        via_offset lane_x column_x switch_x ln_x vss_x rk_x off_x on_y off_y rail_top top_edge
+    global pole_unit pole_x pole_y axis_gap gap bank_unit bank_count bank_fingers \
+        bank_row bank_outer bank_inner trunk bank_edge bank_y row_y end_bottom finger_width via_offset \
+        lane_x column_x switch_x ln_x vss_x rk_x off_x on_y off_y rail_top top_edge
     set sign [expr {$side eq "n" ? 1 : -1}]
     set mirror [expr {$side eq "p"}]
     set size [set ::end_$side]
@@ -120,39 +131,63 @@ proc side {side} {
     set hh [half_height $size]
     set sx [list apply {{sign x} {expr {$sign * $x}}} $sign]
 
-    # fixed end capacitor, contact towards the axis
-    place sky130_fd_pr__cap_mim_m3_1 XCe_$side [{*}$sx [expr {$axis_gap + $hw}]] [expr {-$hh}] \
+    # pole unit, bottom plate contact on the axis
+    place sky130_fd_pr__cap_mim_m3_1 XCb[expr {$mirror ? 1 : 2}] [{*}$sx $pole_x] $pole_y \
+        [expr {!$mirror}] w $pole_unit l $pole_unit
+
+    # end capacitors, top plates facing each other across the source node pin
+    set inner [expr {$axis_gap + $hw}]
+    set outer [expr {$axis_gap + 3 * $hw + $gap}]
+    set split [expr {$axis_gap + 2 * $hw + $gap / 2.0}]
+    place sky130_fd_pr__cap_mim_m3_1 XCe_${side}1 [{*}$sx $inner] [expr {-$hh}] \
         [expr {!$mirror}] w $size l $size
-    set plate_right [expr {$axis_gap + 2 * $hw - 0.395}]
-    set bridge [expr {min(1.5, $hh - 1.0)}]
-
-    # coil terminal: pole capacitor link and pin
-    rect metal4 [{*}$sx [expr {$pole_half - 0.895}]] [expr {-$hh - $bridge}] \
-        [{*}$sx [expr {$axis_gap + 0.5}]] [expr {-$hh + $bridge}]
-    rect metal4 [{*}$sx [expr {$axis_gap + 0.02}]] -1.0 [{*}$sx [expr {$axis_gap + 0.5}]] $top_edge
-    box values [um [{*}$sx [expr {$axis_gap + 0.26}]]] [um $top_edge] \
-        [um [{*}$sx [expr {$axis_gap + 0.26}]]] [um $top_edge]
-    label ln_$side n metal4
-
-    # source node pin over the outer edge of the top plate
-    rect metal4 [{*}$sx [expr {$plate_right - 2.5}]] [expr {-$hh}] [{*}$sx [expr {$plate_right - 0.5}]] $top_edge
-    set pin_x [{*}$sx [expr {$plate_right - 1.5}]]
-    box values [um $pin_x] [um $top_edge] [um $pin_x] [um $top_edge]
+    place sky130_fd_pr__cap_mim_m3_1 XCe_${side}2 [{*}$sx $outer] [expr {-$hh}] \
+        $mirror w $size l $size
+    rect metal4 [{*}$sx [expr {$split - 1.5}]] [expr {-$hh}] [{*}$sx [expr {$split + 1.5}]] $top_edge
+    box values [um [{*}$sx $split]] [um $top_edge] [um [{*}$sx $split]] [um $top_edge]
     label x_$side n metal4
+    rect metal3 [{*}$sx [expr {$split - 0.9}]] $end_bottom($side) \
+        [{*}$sx [expr {$split + 0.9}]] [expr {$end_bottom($side) + 2.0}]
 
-    # bank capacitors under the inner column, contacts in line with the switches
-    foreach k {0 1 2} {
-        set bank [lindex $bank_unit $k]
-        place sky130_fd_pr__cap_mim_m3_1 XCk${k}_$side \
-            [{*}$sx [expr {$bank_edge - [half_width $bank]}]] $bank_y($side,$k) $mirror w $bank l $bank
+    # coil terminal pin between pole unit and end capacitor
+    # a pole unit's bottom plate is ln_n on both sides, so the n side joins on metal 3 and the p side on metal 4
+    set pin_x [expr {$axis_gap - $gap / 2.0}]
+    set low [expr {2 * $pole_y + 0.8}]
+    if {$mirror} {
+        rect metal4 [{*}$sx [expr {$pin_x - 1.5}]] $low [{*}$sx [expr {$axis_gap + 0.5}]] $top_edge
+        set layer metal4
+    } else {
+        rect metal3 [{*}$sx [expr {$pin_x - 0.9}]] $low [{*}$sx [expr {$pin_x + 0.9}]] $top_edge
+        set layer metal3
     }
-    rect metal4 [{*}$sx [expr {$axis_gap + 2.2}]] [expr {-$hh}] \
-        [{*}$sx [expr {$axis_gap + 5.2}]] $bank_y($side,2)
-    rect metal4 [{*}$sx [expr {$bank_edge - 8.5}]] $bank_y($side,2) \
-        [{*}$sx [expr {$bank_edge - 5.5}]] $bank_y($side,0)
+    box values [um [{*}$sx $pin_x]] [um $top_edge] [um [{*}$sx $pin_x]] [um $top_edge]
+    label ln_$side n $layer
+
+    # bank units, outer column first, and their bottom plates joined bit by bit
+    foreach k {0 1 2} {
+        set count [lindex $bank_count $k]
+        for {set i 0} {$i < $count} {incr i} {
+            set column [expr {$i % 2}]
+            place sky130_fd_pr__cap_mim_m3_1 XCk${k}_$side[expr {$i + 1}] \
+                [{*}$sx [expr {$column ? $bank_inner : $bank_outer}]] $row_y($side,$k,[expr {$i / 2}]) \
+                [expr {$column ? !$mirror : $mirror}] w $bank_unit l $bank_unit
+        }
+        for {set row 0} {2 * $row + 1 < $count} {incr row} {
+            set y $row_y($side,$k,$row)
+            rect metal3 [{*}$sx [expr {$trunk - 0.9}]] [expr {$y - 1.0}] [{*}$sx [expr {$trunk + 0.9}]] [expr {$y + 1.0}]
+            if {$row > 0} {
+                rect metal3 [{*}$sx [expr {$bank_outer - 1.0}]] [expr {$y + $bank_row - 0.3}] \
+                    [{*}$sx [expr {$bank_outer + 1.0}]] [expr {$row_y($side,$k,[expr {$row - 1}]) - $bank_row + 0.3}]
+            }
+        }
+    }
+
+    # source node trunk down the bank, up into the inner end capacitor
+    rect metal4 [{*}$sx [expr {$trunk - 1.5}]] $bank_y($side,0) \
+        [{*}$sx [expr {$trunk + 1.5}]] [expr {$end_bottom($side) + 2.0}]
 
     # coil terminal bus down the switch column
-    rect metal3 [{*}$sx [expr {$axis_gap + 2 * $hw - 1.0}]] $end_bottom($side) \
+    rect metal3 [{*}$sx [expr {min($outer + $hw - 1.0, $ln_x - 0.3)}]] $end_bottom($side) \
         [{*}$sx [expr {$ln_x + 0.3}]] [expr {$end_bottom($side) + 0.6}]
     rect metal3 [{*}$sx [expr {$ln_x - 0.3}]] [expr {$end_bottom($side) + 0.3}] \
         [{*}$sx [expr {$ln_x + 0.3}]] [expr {$bank_y($side,0) + $via_offset - 0.3}]
@@ -234,6 +269,15 @@ proc side {side} {
 
 side p
 side n
+
+# pole bottom plates joined across the axis, and the n unit's top plate to the p side under both units
+rect metal3 -0.9 [expr {$pole_y - 4.0}] 0.9 [expr {$pole_y + 4.0}]
+set bar [expr {2 * $pole_y - 0.3}]
+set plate_x [expr {$pole_x + 0.73}]
+foreach sign {-1 1} {
+    rect metal4 [expr {$sign * ($plate_x - 1.0)}] [expr {$bar - 1.0}] [expr {$sign * ($plate_x + 1.0)}] [expr {$bar + 1.3}]
+}
+rect metal4 [expr {-$plate_x - 1.0}] [expr {$bar - 1.0}] [expr {$plate_x + 1.0}] $bar
 
 # control lines under the banks
 foreach k {0 1 2} {

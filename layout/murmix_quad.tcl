@@ -48,9 +48,9 @@ set yr -12.9
 
 # m2 track heights over the row center
 set tracks {
-    body {o_p 1.95 x_p 0.65 x_n -0.65 o_n -1.95}
-    above {gl_p 3.75 gl_n 4.45}
-    below {gl_p -3.75 gl_n -4.45}
+    body {o_p 1.7 x_p 0.6 x_n -0.6 o_n -1.7}
+    above {gl_p 3.25 gl_n 3.95}
+    below {gl_p -3.25 gl_n -3.95}
 }
 proc track {side net} {
     global tracks yr
@@ -58,54 +58,74 @@ proc track {side net} {
 }
 
 set switch [sky130::sky130_fd_pr__nfet_01v8_defaults]
-dict set switch w 5
+dict set switch w 4
 dict set switch l 0.15
-dict set switch nf 4
+dict set switch nf 1
 set dummy $switch
-dict set dummy nf 2
 dict set dummy viagl 100
 dict set dummy viagr 100
 
-# halves at 3.06 um pitch share their guard rings
+# halves at 1.58 um pitch share their guard rings
 set span [dict create]
 foreach device $row i {0 1 2 3 4 5 6 7} {
-    set x [expr {($i - 3.5) * 3.06}]
+    set x [expr {($i - 3.5) * 1.58}]
     place sky130_fd_pr__nfet_01v8 [string tolower $device]_$i $x $yr $switch
     lassign [dict get $nets $device] drain gate source
 
-    foreach dx {-0.96 0 0.96 -0.48 0.48} net [list $drain $drain $drain $source $source] {
+    # sources inward, drains outward
+    set inner [expr {$i < 4 ? 0.22 : -0.22}]
+    foreach dx [list $inner [expr {-$inner}]] net [list $source $drain] {
         set xs [expr {$x + $dx}]
         via via1 $xs [track body $net]
         dict lappend span [list body $net] $xs
     }
 
-    # gate pads alternate ends, so both ends are strapped
+    # gate contacts at both ends
     foreach side {above below} sign {1 -1} {
-        set xg [expr {$x + $sign * 0.24}]
         set yg [track $side $gate]
-        rect m1 [expr {$x + $sign * 0.865}] [expr {$yr + $sign * 2.66}] [expr {$x - $sign * 0.385}] [expr {$yr + $sign * 2.89}]
-        rect m1 [expr {$xg - 0.18}] [expr {$yr + $sign * 2.66}] [expr {$xg + 0.18}] $yg
-        via via1 $xg $yg
-        dict lappend span [list $side $gate] $xg
+        rect m1 [expr {$x - 0.18}] [expr {$yr + $sign * 2.16}] [expr {$x + 0.18}] $yg
+        via via1 $x $yg
+        dict lappend span [list $side $gate] $x
     }
 }
 
 # dummies on vss plates
 foreach s {-1 1} {
-    set x [expr {$s * 13.29}]
+    set x [expr {$s * 7.11}]
     place sky130_fd_pr__nfet_01v8 dummy_[expr {$s + 1}] $x $yr $dummy
-    rect m1 [expr {$x - 1.165}] [expr {$yr - 3.26}] [expr {$x + 1.165}] [expr {$yr + 3.26}]
-    rect m1 [expr {$x - 0.5}] -17.55 [expr {$x + 0.5}] [expr {$yr - 3}]
+    rect m1 [expr {$x - 0.905}] [expr {$yr - 2.76}] [expr {$x + 0.905}] [expr {$yr + 2.76}]
+    rect m1 [expr {$x - 0.5}] -17.55 [expr {$x + 0.5}] [expr {$yr - 2.5}]
 }
-net_label vss m1 -13.29 -17.3
+net_label vss m1 -7.11 -17.3
 
-# sources down and outputs up on m3
-foreach net {x_p x_n o_p o_n} x {-2 2 -5 5} y {-17.55 -17.55 18.6 18.6} {
-    set yt [track body $net]
+# m3 from a body track to the cell edge
+proc riser {net x edge} {
+    global span
+    set y [track body $net]
+    via via2 $x $y 0.68
+    rect m3 [expr {$x - 0.4}] $y [expr {$x + 0.4}] $edge
     dict lappend span [list body $net] $x
-    via via2 $x $yt 0.68
-    rect m3 [expr {$x - 0.5}] [expr {min($y, $yt)}] [expr {$x + 0.5}] [expr {max($y, $yt)}]
-    net_label $net m3 $x [expr {$y > 0 ? $y - 0.25 : $y + 0.25}]
+}
+
+# sources down
+foreach net {x_p x_n} x {-1.58 1.58} {
+    riser $net $x -17.55
+    net_label $net m3 $x -17.3
+}
+
+# each output rises in two mirrored gaps, and its track spans the whole row.
+# one riser picks up more of the gate net on its own side and puts lo on the output.
+foreach net {o_p o_n} x {1.58 3.16} {
+    riser $net -$x 18.6
+    riser $net $x 18.6
+    net_label $net m3 -$x 18.35
+    dict lappend span [list body $net] -5.75 5.75
+}
+
+# both gate nets run the whole row on either side
+foreach side {above below} {
+    dict lappend span [list $side gl_p] 5.53
+    dict lappend span [list $side gl_n] -5.53
 }
 
 # lo coupling arrays, bias resistors and gate trunks, mirrored
@@ -121,7 +141,7 @@ dict set bias viagr 100
 set yres -1.05
 
 foreach s {-1 1} gl {gl_p gl_n} lo {lo_p lo_n} {
-    set xc [expr {$s * 33.81}]
+    set xc [expr {$s * 27.63}]
     place sky130_fd_pr__cap_mim_m3_1 c$lo $xc 0 $coupling [expr {$s > 0}]
 
     # bottom plates joined between columns, top plates along the top
@@ -133,14 +153,14 @@ foreach s {-1 1} gl {gl_p gl_n} lo {lo_p lo_n} {
     net_label $lo m4 $xc 18.3
 
     # trunk to both gate tracks and the resistor
-    set xt [expr {$s * 15}]
-    rect m3 [expr {$xt - 0.4}] [expr {$yr - 4.65}] [expr {$xt + 0.4}] [expr {$yr + 5.35}]
+    set xt [expr {$s * 8.82}]
+    rect m3 [expr {$xt - 0.4}] [expr {$yr - 4.15}] [expr {$xt + 0.4}] [expr {$yr + 5.35}]
     foreach side {above below} {
         via via2 $xt [track $side $gl]
         dict lappend span [list $side $gl] $xt
     }
 
-    set xr [expr {$s * 13.29}]
+    set xr [expr {$s * 7.11}]
     place sky130_fd_pr__res_high_po_0p35 rb_$gl $xr $yres $bias
     set yb [expr {$yr + 5.15}]
     rect m1 [expr {$xr - 0.125}] $yb [expr {$xr + 0.125}] [expr {$yres - 6}]
@@ -153,12 +173,12 @@ foreach s {-1 1} gl {gl_p gl_n} lo {lo_p lo_n} {
     via via1 $xr $yv
 
     # resistor ring to the dummy plate
-    set xv [expr {$s * 14.03}]
-    rect m1 [expr {$xv - 0.115}] [expr {$yr + 3}] [expr {$xv + 0.115}] $yres
+    set xv [expr {$s * 7.85}]
+    rect m1 [expr {$xv - 0.115}] [expr {$yr + 2.7}] [expr {$xv + 0.115}] $yres
 }
 
 # vb_lo across both resistor tops
-rect m2 -13.59 [expr {$yres + 7.5}] 13.59 [expr {$yres + 7.9}]
+rect m2 -7.41 [expr {$yres + 7.5}] 7.41 [expr {$yres + 7.9}]
 via via2 0 [expr {$yres + 7.7}]
 rect m3 -0.25 [expr {$yres + 7.5}] 0.25 18.6
 net_label vb_lo m3 0 18.35
@@ -166,7 +186,7 @@ net_label vb_lo m3 0 18.35
 # one m2 track per net and side, over the vias it joins
 dict for {key positions} $span {
     set y [track {*}$key]
-    set half [expr {[lindex $key 0] eq "body" ? 0.5 : 0.2}]
+    set half [expr {[lindex $key 0] eq "body" ? 0.25 : 0.2}]
     rect m2 [expr {[tcl::mathfunc::min {*}$positions] - 0.3}] [expr {$y - $half}] \
         [expr {[tcl::mathfunc::max {*}$positions] + 0.3}] [expr {$y + $half}]
 }

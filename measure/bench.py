@@ -75,11 +75,13 @@ def figures(values: dict) -> None:
         print(f"{name} = {value:.6g}")
 
 
-def main(measure) -> None:
-    """Run a bench's reader and turn any refusal into a failed run."""
+def main(measure, before=None, log: str = "run.log") -> None:
+    """Run a bench's reader, after the bench's own run if it makes one, and turn any refusal into a failed run."""
     try:
         folder = run_folder()
-        check_log(folder)
+        if before:
+            before(folder)
+        check_log(folder, log)
         figures(measure(folder))
     except Exception as error:
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)

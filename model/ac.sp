@@ -25,7 +25,7 @@ Vxs_p xs_p 0 dc 0 ac {ax/2}
 Vxs_n xs_n 0 dc 0 ac {ax/2} 180
 
 * quad at balance, with its lo pins behind their 50 ohm sources
-Xbleed vdd x_p x_n vbp murmix_bleed
+Xbleed vdd x_p x_n vbp vbc murmix_bleed
 Xquad x_p x_n lo_p lo_n vb_lo o_p o_n 0 murmix_quad
 Rlo_p lo_p 0 50
 Rlo_n lo_n 0 50
@@ -36,7 +36,7 @@ Iif_n 0 o_n dc 0 ac {aif} 180
 Xifout vdd o_p o_n if_p if_n vbn 0 murmix_ifout
 Cif_p if_p 0 200f
 Cif_n if_n 0 200f
-Xbias vdd iref vbn vbp vb_gm vb_lo 0 murmix_bias
+Xbias vdd iref vbn vbp vbc vb_gm vb_lo 0 murmix_bias
 
 .control
 optran 1 1 1 0 0 0

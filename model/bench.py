@@ -14,7 +14,7 @@ from . import deck, params
 
 ROOT = deck.ROOT
 MODEL = ROOT / "model"
-CELLS = ["murmix_gm", "murmix_quad", "murmix_notch", "murmix_bleed", "murmix_ifout", "murmix_bias"]
+CELLS = deck.CELLS
 SETTLE_NS = 20
 WINDOW_NS = 5
 

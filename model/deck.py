@@ -6,12 +6,13 @@ from pathlib import Path
 from measure.bench import check_log
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["murmix_gm", "murmix_quad", "murmix_notch", "murmix_bleed", "murmix_ifout", "murmix_bias"]
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                    r"no such command|undefined parameter|unable to open|too (few|many) parameters",
                    re.I | re.M)
 
-# ammeters at the pins of the pair and the quad, and test currents at the quad's sources
+# ammeters at the pins of the pair and the quad, and the model's test currents at the quad's sources
 PAIR = "Xgm rf_p rf_n ls_p ls_n lf_p lf_n x_p x_n vb_gm vbn vss murmix_gm"
 PROBED_PAIR = """Xgm rf_p rf_n ls_p ls_n lf_p lf_n dx_p dx_n vb_gm vbn vss murmix_gm
 Vdx_p dx_p x_p 0
@@ -21,8 +22,8 @@ PROBED_QUAD = """Xquad qx_p qx_n lo_p lo_n vb_lo qo_p qo_n vss murmix_quad
 Vqx_p x_p qx_p 0
 Vqx_n x_n qx_n 0
 Vqo_p o_p qo_p 0
-Vqo_n o_n qo_n 0
-Itx_p vss x_p dc 0 sin(0 {itest} {ftest})
+Vqo_n o_n qo_n 0"""
+TEST_CURRENTS = """Itx_p vss x_p dc 0 sin(0 {itest} {ftest})
 Itx_n vss x_n dc 0 sin(0 {-itest} {ftest})
 Ity_p vss x_p dc 0 sin(0 {itest} {fside})
 Ity_n vss x_n dc 0 sin(0 {-itest} {fside})"""
@@ -57,8 +58,9 @@ def inline(path: Path, cells, seen=()) -> str:
     return "\n".join(lines)
 
 
-def probe(text: str) -> str:
-    for line, probed in ((PAIR, PROBED_PAIR), (QUAD, PROBED_QUAD)):
+def probe(text: str, test_currents: bool = True) -> str:
+    quad = PROBED_QUAD + ("\n" + TEST_CURRENTS if test_currents else "")
+    for line, probed in ((PAIR, PROBED_PAIR), (QUAD, quad)):
         if text.count(line) != 1:
             raise DeckError(f"the top level does not hold the line '{line}' exactly once")
         text = text.replace(line, probed)

@@ -1,4 +1,4 @@
-.subckt murmix_bias vdd iref vbn vbp vb_gm vb_lo vss
+.subckt murmix_bias vdd iref vbn vbp vbc vb_gm vb_lo vss
 
 * nfet reference, 50 uA in three 5 um fingers, long like every sink it feeds
 XMn0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -7,20 +7,26 @@ XMn0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=15 nf=3 ad=2.9 as=2.9 pd=21
 XRn iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 XCn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* pfet reference, low density so the lo stack keeps its source saturated at ss_cold
+* pfet reference at the bleeders' length and density
 XMn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XCp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
+* cascode gate: a cascode at its density over 0.35 V of bleeder drop
+XMn2 vbc vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMpc rc rc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.43 nf=1 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+XRc rc vbc vss sky130_fd_pr__res_high_po w=0.69 l=13
+XCc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * transconductor gate: a pair device at the pair's density on 0.25 V
-XMp1 vb_gm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMp1 vb_gm vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMg vb_gm vb_gm src vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XRs src vss vss sky130_fd_pr__res_high_po w=0.69 l=4.2
 XCg vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * lo common mode: a switch at its balance density, 0.22 V above the pair's source
-XMp2 vb_lo vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMs vb_lo vb_lo drn vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMp2 vb_lo vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMs vb_lo vb_lo drn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XRd drn src vss sky130_fd_pr__res_high_po w=0.69 l=8.2
 XCs vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends murmix_bias

@@ -1,6 +1,11 @@
-.subckt murmix_bleed vdd x_p x_n vbp
+.subckt murmix_bleed vdd x_p x_n vbp vbc
 
-* 0.375 mA a side, 7.5 times the pfet reference, long for low noise and mismatch
-XM1 x_p vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-XM2 x_n vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+* 0.65 mA a side, fourteen times the pfet reference, which leaves the quad 1.6 times the rf peak
+* at ff_cold; long, since their mismatch is commutated into the lo line
+XM1 c_p vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=560 nf=28 ad=81.2 as=87 pd=568.1 ps=608.7
+XM2 c_n vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=560 nf=28 ad=81.2 as=87 pd=568.1 ps=608.7
+
+* narrow cascodes keep the sources' large drains off the source nodes
+XM3 x_p vbc c_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM4 x_n vbc c_n vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends murmix_bleed

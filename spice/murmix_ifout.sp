@@ -1,12 +1,12 @@
 .subckt murmix_ifout vdd o_p o_n if_p if_n vbn vss
 
-* loads, about 480 ohm
-XRl_p vdd o_p vss sky130_fd_pr__res_high_po w=2.85 l=3
-XRl_n vdd o_n vss sky130_fd_pr__res_high_po w=2.85 l=3
+* loads, about 870 ohm, sized for the gain rather than the dc drop
+XRl_p vdd o_p vss sky130_fd_pr__res_high_po w=2.85 l=6.4
+XRl_n vdd o_n vss sky130_fd_pr__res_high_po w=2.85 l=6.4
 
 * first pole with the quad's drains
-XCl_p o_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCl_n o_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCl_p o_p vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XCl_n o_n vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 * second pole ahead of the followers
 XRf_p o_p f_p vss sky130_fd_pr__res_high_po w=0.69 l=2

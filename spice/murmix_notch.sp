@@ -1,27 +1,38 @@
 .subckt murmix_notch x_p x_n ln_p ln_n code0 code1 code2 vdd vss
 
-* pole capacitor across the coil, sets the pole near 2.3 GHz at every code
-XCb ln_p ln_n sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+* pole capacitor across the 4 nH coil, twice the 8 nH branch's, so the pole stays put
+XCb1 ln_p ln_n sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XCb2 ln_p ln_n sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
-* fixed end capacitors, 1.75 pF, with the bank centred on the trim target at every corner
-XCe_p x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
-XCe_n x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+* fixed end capacitors, 3.3 pF in two units, with the bank centred on the trim target at every corner
+XCe_p1 x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCe_p2 x_p ln_p sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCe_n1 x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCe_n2 x_n ln_n sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 
-* bank, binary from 0.2 pF, about 3 % of zero a step and 20 % in all for the mim spread
-XCk0_p x_p s0_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCk1_p x_p s1_p sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-XCk2_p x_p s2_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCk0_n x_n s0_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCk1_n x_n s1_n sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-XCk2_n x_n s2_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* bank, binary in 0.4 pF units, about 3 % of zero a step and 20 % in all for the mim spread
+XCk0_p1 x_p s0_p sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk1_p1 x_p s1_p sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk1_p2 x_p s1_p sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk2_p1 x_p s2_p sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk2_p2 x_p s2_p sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk2_p3 x_p s2_p sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk2_p4 x_p s2_p sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk0_n1 x_n s0_n sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk1_n1 x_n s1_n sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk1_n2 x_n s1_n sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk2_n1 x_n s2_n sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk2_n2 x_n s2_n sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk2_n3 x_n s2_n sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCk2_n4 x_n s2_n sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 
 * switches on the coil side, scaled with their capacitor; their on-resistance sets the notch depth
-XMk0_p s0_p on0 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMk1_p s1_p on1 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMk2_p s2_p on2 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=94.22
-XMk0_n s0_n on0 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMk1_n s1_n on1 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMk2_n s2_n on2 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=94.22
+XMk0_p s0_p on0 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMk1_p s1_p on1 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMk2_p s2_p on2 ln_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+XMk0_n s0_n on0 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMk1_n s1_n on1 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMk2_n s2_n on2 ln_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 
 * off switches see their drain at vdd, which halves the junction capacitance
 XRk0_p off0 s0_p vss sky130_fd_pr__res_high_po w=0.35 l=20
