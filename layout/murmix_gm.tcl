@@ -30,8 +30,9 @@ proc pin {name layer x y} {
 }
 
 # row heights
-set ysink -16.0
-set ycf -56.0
+set yupper -20.0
+set ylower -32.0
+set ycf -74.2
 set top 16.5
 set edge 107.4
 
@@ -127,55 +128,68 @@ foreach {side yline} {-1 -6.5 1 -7.5} {
     rect via2 [expr {$side * 24.85}] [expr {$yline - 0.25}] [expr {$side * 24.35}] [expr {$yline + 0.25}]
 }
 
-# sinks: drains in A B B A order from the centre, mirrored with p and n swapped
+# sinks: two rows of 80 fingers with shorted dummies at both ends, gates on one middle bus
+# Each row's drains run A B B A from the centre, mirrored with p and n swapped, and the
+# lower row holds the opposite order, so both sinks share one centroid.
 # The generator centres its bounding box, not the gate, when botc is 0,
-# so the cells sit 0.155 um above the row line.
+# so the cells sit 0.155 um off the row line towards their gates.
 set sink [sky130::sky130_fd_pr__nfet_01v8_defaults]
-dict set sink w 5
-dict set sink l 1
-dict set sink nf 76
+# the generator draws these fingers 9.38 um wide, 0.05 % over the schematic
+dict set sink w 9.375
+dict set sink l 2
+dict set sink nf 82
 dict set sink guard 0
 dict set sink botc 0
-place sky130_fd_pr__nfet_01v8 xsink_l -49.665 [expr {$ysink + 0.155}] 0 $sink
-place sky130_fd_pr__nfet_01v8 xsink_r 49.665 [expr {$ysink + 0.155}] 0 $sink
+place sky130_fd_pr__nfet_01v8 xsink_u 0 [expr {$yupper - 0.155}] v $sink
+place sky130_fd_pr__nfet_01v8 xsink_l 0 [expr {$ylower + 0.155}] 0 $sink
 
-for {set k 0} {$k <= 153} {incr k} {
-    set x [expr {($k - 76.5) * 1.29}]
-    set mirror [expr {$k > 76}]
-    set j [expr {$mirror ? 153 - $k : $k}]
-    if {$j < 2 || $j % 2 == 1} {
-        rect m1 [expr {$x - 0.115}] [expr {$ysink - 2.9}] [expr {$x + 0.115}] [expr {$ysink - 2.4}]
-    } elseif {([string index "ABBA" [expr {((76 - $j) / 2) % 4}]] eq "A") != $mirror} {
-        rect via1 [expr {$x - 0.13}] [expr {$ysink + 0.55}] [expr {$x + 0.13}] [expr {$ysink + 2.15}]
-    } else {
-        rect via1 [expr {$x - 0.13}] [expr {$ysink - 2.15}] [expr {$x + 0.13}] [expr {$ysink - 0.55}]
+foreach yc [list $yupper $ylower] out {1 -1} swap {0 1} {
+    for {set k 0} {$k <= 82} {incr k} {
+        set x [expr {($k - 41) * 2.29}]
+        set mirror [expr {$k > 41}]
+        set j [expr {$mirror ? 82 - $k : $k}]
+        if {$j < 2 || $j % 2 == 1} {
+            rect m1 [expr {$x - 0.115}] [expr {$yc + $out * 4.59}] [expr {$x + 0.115}] [expr {$yc + $out * 5.09}]
+        } elseif {([string index "ABBA" [expr {((40 - $j) / 2) % 4}]] eq "A") != ($mirror != $swap)} {
+            rect via1 [expr {$x - 0.13}] [expr {$yc + 0.55}] [expr {$x + 0.13}] [expr {$yc + 3.95}]
+        } else {
+            rect via1 [expr {$x - 0.13}] [expr {$yc - 3.95}] [expr {$x + 0.13}] [expr {$yc - 0.55}]
+        }
     }
 }
-rect m2 -$edge [expr {$ysink + 0.5}] 96.4 [expr {$ysink + 2.2}]
-rect m2 -96.4 [expr {$ysink - 2.2}] $edge [expr {$ysink - 0.5}]
+set reach 89.6
+rect m2 -$edge [expr {$yupper + 0.5}] $reach [expr {$yupper + 4.0}]
+rect m2 -$reach [expr {$yupper - 4.0}] $reach [expr {$yupper - 0.5}]
+rect m2 -$reach [expr {$ylower + 0.5}] $reach [expr {$ylower + 4.0}]
+rect m2 -$reach [expr {$ylower - 4.0}] $edge [expr {$ylower - 0.5}]
 
 # sink gates, end dummies to vss
-for {set i 1} {$i <= 151} {incr i} {
-    if {$i == 76} continue
-    set x [expr {($i - 76) * 1.29}]
-    rect m1 [expr {$x - 0.48}] [expr {$ysink + 2.66}] [expr {$x + 0.48}] [expr {$ysink + 3.2}]
+set ybus [expr {($yupper + $ylower) / 2}]
+for {set i 1} {$i <= 80} {incr i} {
+    set x [expr {($i - 40.5) * 2.29}]
+    rect m1 [expr {$x - 0.98}] [expr {$ylower + 4.85}] [expr {$x + 0.98}] [expr {$yupper - 4.85}]
 }
-rect m1 -$edge [expr {$ysink + 3.1}] $edge [expr {$ysink + 3.9}]
+rect m1 -$edge [expr {$ybus - 0.5}] $edge [expr {$ybus + 0.5}]
 foreach side {-1 1} {
-    rect m1 [expr {$side * 97.56}] [expr {$ysink + 2.66}] [expr {$side * 100.6}] [expr {$ysink + 2.89}]
-    rect m1 [expr {$side * 100.1}] [expr {$ysink - 2.9}] [expr {$side * 100.6}] [expr {$ysink + 2.89}]
+    foreach yc [list $yupper $ylower] out {1 -1} {
+        rect m1 [expr {$side * 91.765}] [expr {$yc - $out * 5.08}] [expr {$side * 96.0}] [expr {$yc - $out * 4.85}]
+        rect m1 [expr {$side * 95.5}] [expr {$yc - $out * 5.08}] [expr {$side * 96.0}] [expr {$yc + $out * 5.09}]
+    }
 }
 
-# sink substrate tap and vss rail
-rect psubdiff -101 [expr {$ysink - 4.8}] 101 [expr {$ysink - 3.8}]
-rect psubdiffcont -100.8 [expr {$ysink - 4.65}] 100.8 [expr {$ysink - 3.95}]
-rect viali -100.8 [expr {$ysink - 4.65}] 100.8 [expr {$ysink - 3.95}]
-rect m1 -$edge [expr {$ysink - 5.8}] $edge [expr {$ysink - 2.8}]
+# sink substrate taps and vss rails
+set rails [list [expr {$yupper + 6.49}] [expr {$ylower - 6.49}]]
+foreach y $rails {
+    rect psubdiff -101 [expr {$y - 0.5}] 101 [expr {$y + 0.5}]
+    rect psubdiffcont -100.8 [expr {$y - 0.35}] 100.8 [expr {$y + 0.35}]
+    rect viali -100.8 [expr {$y - 0.35}] 100.8 [expr {$y + 0.35}]
+    rect m1 -$edge [expr {$y - 1.5}] $edge [expr {$y + 1.5}]
+}
 
-# pair tap to the vss rail
+# pair tap to both vss rails
 foreach x {-19.5 19.5} {
-    rect m3 [expr {$x - 0.3}] [expr {$ysink - 4.6}] [expr {$x + 0.3}] 6.9
-    foreach y [list 6.6 [expr {$ysink - 4.3}]] {
+    rect m3 [expr {$x - 0.3}] [expr {[lindex $rails 1] - 0.3}] [expr {$x + 0.3}] 6.9
+    foreach y [list 6.6 {*}$rails] {
         rect m2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
         rect via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -189,15 +203,17 @@ dict set cf l 28.8
 dict set cf nx 6
 dict set cf ny 2
 place sky130_fd_pr__cap_mim_m3_1 xcf 0 $ycf 0 $cf
-rect m4 -86.5 -25.0 79.5 -23.5
+rect m4 -86.5 [expr {$ycf + 31.0}] 79.5 [expr {$ycf + 32.5}]
 for {set k 0} {$k < 6} {incr k} {
     set xc [expr {($k - 2.5) * 31.86}]
-    rect m4 [expr {$xc - 0.99}] [expr {$ycf + 30.3}] [expr {$xc - 0.47}] -24.9
-    rect m3 [expr {$xc - 6.75}] -24.9 [expr {$xc - 5.25}] [expr {$ysink + 2.2}]
-    rect via3 [expr {$xc - 6.65}] -24.9 [expr {$xc - 5.35}] -23.6
-    rect via2 [expr {$xc - 6.65}] [expr {$ysink + 0.6}] [expr {$xc - 5.35}] [expr {$ysink + 2.1}]
-    rect m3 [expr {$xc + 5.25}] [expr {$ycf + 29.5}] [expr {$xc + 6.75}] [expr {$ysink - 0.5}]
-    rect via2 [expr {$xc + 5.35}] [expr {$ysink - 2.1}] [expr {$xc + 6.65}] [expr {$ysink - 0.6}]
+    rect m4 [expr {$xc - 0.99}] [expr {$ycf + 30.3}] [expr {$xc - 0.47}] [expr {$ycf + 31.1}]
+    rect m3 [expr {$xc - 6.75}] [expr {$ycf + 31.1}] [expr {$xc - 5.25}] [expr {$yupper + 4.0}]
+    rect via3 [expr {$xc - 6.65}] [expr {$ycf + 31.1}] [expr {$xc - 5.35}] [expr {$ycf + 32.4}]
+    rect m3 [expr {$xc + 5.25}] [expr {$ycf + 29.5}] [expr {$xc + 6.75}] [expr {$yupper - 0.5}]
+    foreach yc [list $yupper $ylower] {
+        rect via2 [expr {$xc - 6.65}] [expr {$yc + 0.6}] [expr {$xc - 5.35}] [expr {$yc + 3.9}]
+        rect via2 [expr {$xc + 5.35}] [expr {$yc - 3.9}] [expr {$xc + 6.65}] [expr {$yc - 0.6}]
+    }
 }
 
 # ports
@@ -207,13 +223,13 @@ pin rf_p m4 -105.5 3.0
 pin rf_n m4 105.5 3.0
 pin ls_p m3 -14 16.3
 pin ls_n m3 14 16.3
-pin lf_p m2 -107.0 [expr {$ysink + 1.35}]
-pin lf_n m2 107.0 [expr {$ysink - 1.35}]
+pin lf_p m2 -107.0 [expr {$yupper + 2.25}]
+pin lf_n m2 107.0 [expr {$ylower - 2.25}]
 pin x_p m3 -6 16.3
 pin x_n m3 6 16.3
 pin vb_gm m2 0 15.1
-pin vbn m1 -107.0 [expr {$ysink + 3.5}]
-pin vss m1 -107.0 [expr {$ysink - 4.3}]
+pin vbn m1 -107.0 $ybus
+pin vss m1 -107.0 [lindex $rails 0]
 
 save murmix_gm
 gds write murmix_gm.gds

@@ -1,19 +1,19 @@
 .subckt murmix_bias vdd iref vbn vbp vbc vb_gm vb_lo vss
 
-* nfet reference, 50 uA in three 5 um fingers, long like every sink it feeds
-XMn0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* nfet reference, 50 uA in three 10 um fingers, at the length of every sink it feeds
+XMn0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * sink gates filtered from the pin
 XRn iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 XCn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pfet reference at the bleeders' length and density
-XMn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XCp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * cascode gate: a cascode at its density over 0.35 V of bleeder drop
-XMn2 vbc vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMn2 vbc vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMpc rc rc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.43 nf=1 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 XRc rc vbc vss sky130_fd_pr__res_high_po w=0.69 l=13
 XCc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -17,9 +17,10 @@ XRg_n vb_gm g_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 XM1 x_p g_p ls_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 XM2 x_n g_n ls_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
-* sinks under the coils, 25 times the reference, saturated at 0.2 V
-XM3 lf_p vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=375 nf=75 ad=55.1 as=55.1 pd=402 ps=402
-XM4 lf_n vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=375 nf=75 ad=55.1 as=55.1 pd=402 ps=402
+* sinks under the coils, 25 times the reference, saturated at 0.2 V; long, since their mismatch
+* is the largest dc imbalance that the quad commutates into the lo line
+XM3 lf_p vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=750 nf=80 ad=108.75 as=111.5 pd=773.2 ps=792.5
+XM4 lf_n vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=750 nf=80 ad=108.75 as=111.5 pd=773.2 ps=792.5
 
 * differential ground between the coil feet, 20 pF in twelve units
 XCf1 lf_p lf_n sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8

@@ -17,6 +17,6 @@ XCf_n f_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * followers, 0.5 mA each
 XM1 vdd f_p if_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XM2 vdd f_n if_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XM3 if_p vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-XM4 if_n vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+XM3 if_p vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+XM4 if_n vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 .ends murmix_ifout
