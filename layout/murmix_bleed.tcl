@@ -110,7 +110,7 @@ net_label vdd m3 -$edge [expr {$top - 0.25}]
 set cascode [sky130::sky130_fd_pr__pfet_01v8_defaults]
 dict set cascode w 5
 dict set cascode l 0.15
-dict set cascode nf 4
+dict set cascode nf 8
 # no contacts on the top side, which lies on the lower row's ring,
 # because the two arrays of cuts would not line up
 dict set cascode gtc 0
@@ -118,21 +118,21 @@ set yc -24.99
 set bottom [expr {$yc - 3.415}]
 
 foreach name {cascode_p cascode_n} sign {-1 1} node {c_p c_n} port {x_p x_n} {
-    set xc [expr {1.53 * $sign}]
+    set xc [expr {2.49 * $sign}]
     place sky130_fd_pr__pfet_01v8 $name $xc $yc $cascode [expr {$sign > 0}]
 
-    # drain on the two inner strips, so the notch's source node sees the smaller diffusion
-    foreach dx {-0.48 0.48} {
+    # drain on the four strips between sources, so the notch's source node sees the smaller diffusion
+    foreach dx {-1.44 -0.48 0.48 1.44} {
         via via1 [expr {$xc + $dx}] [expr {$yc - 1.2}]
     }
-    rect m2 [expr {$xc - 0.66}] [expr {$yc - 1.38}] [expr {$xc + 0.66}] [expr {$yc - 1.02}]
+    rect m2 [expr {$xc - 1.62}] [expr {$yc - 1.38}] [expr {$xc + 1.62}] [expr {$yc - 1.02}]
     net_label $port m2 $xc [expr {$yc - 1.2}]
 
     # source up to the drain tracks of both rows
-    foreach dx {-0.96 0 0.96} {
+    foreach dx {-1.92 -0.96 0 0.96 1.92} {
         via via1 [expr {$xc + $dx}] [expr {$yc + 1}]
     }
-    rect m2 [expr {$xc - 1.14}] [expr {$yc + 0.82}] [expr {$xc + 1.14}] [expr {$yc + 1.18}]
+    rect m2 [expr {$xc - 2.1}] [expr {$yc + 0.82}] [expr {$xc + 2.1}] [expr {$yc + 1.18}]
     via via2 $xc [expr {$yc + 1}]
     foreach y [dict get $rungs $node] {
         via via2 $xc $y
@@ -140,13 +140,13 @@ foreach name {cascode_p cascode_n} sign {-1 1} node {c_p c_n} port {x_p x_n} {
     rect m3 [expr {$xc - 0.25}] [expr {$yc + 1}] [expr {$xc + 0.25}] [tcl::mathfunc::max {*}[dict get $rungs $node]]
 
     # gate pads alternate ends, so both ends are strapped over the outer ring side
-    set xs [expr {$xc + $sign * 1.53}]
+    set xs [expr {$xc + $sign * 2.49}]
     rect m1 [expr {$xs - 0.115}] [expr {$yc - 2.935}] [expr {$xs + 0.115}] [expr {$yc + 2.935}]
 }
 
 # vbc bars across both cascodes
-rect m1 -3.175 [expr {$yc - 2.935}] 3.175 [expr {$yc - 2.705}]
-rect m1 -3.175 [expr {$yc + 2.705}] 3.175 [expr {$yc + 2.935}]
+rect m1 -5.095 [expr {$yc - 2.935}] 5.095 [expr {$yc - 2.705}]
+rect m1 -5.095 [expr {$yc + 2.705}] 5.095 [expr {$yc + 2.935}]
 net_label vbc m1 0 [expr {$yc - 2.82}]
 
 # gate bias down the axis

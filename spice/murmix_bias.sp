@@ -12,10 +12,11 @@ XMn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=30 nf=3 ad=5.8 as=5.8 pd=41.1
 XMp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XCp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* cascode gate: a cascode at its density over 0.35 V of bleeder drop
-XMn2 vbc vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMpc rc rc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.43 nf=1 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
-XRc rc vbc vss sky130_fd_pr__res_high_po w=0.69 l=13
+* cascode gate: a cascode replica over a 5:1 divider, so the bleeders keep about 5/6 of what the
+* replica leaves of the supply. the gate sits near 0.1 V at ss_cold, too low for an nfet sink.
+XMpc rc rc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.08 nf=1 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
+XRc rc vbc vss sky130_fd_pr__res_high_po w=0.69 l=25
+XRb vbc vss vss sky130_fd_pr__res_high_po w=0.69 l=5
 XCc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * transconductor gate: a pair device at the pair's density on 0.25 V

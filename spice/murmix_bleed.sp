@@ -6,6 +6,6 @@ XM1 c_p vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=560 nf=28 ad=81.2 as=87 pd=568
 XM2 c_n vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=560 nf=28 ad=81.2 as=87 pd=568.1 ps=608.7
 
 * narrow cascodes keep the sources' large drains off the source nodes
-XM3 x_p vbc c_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XM4 x_n vbc c_n vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM3 x_p vbc c_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XM4 x_n vbc c_n vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 .ends murmix_bleed
