@@ -5,7 +5,7 @@ PYTHON := python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/murmix_*.tcl))
 
-.PHONY: all sim test deps pytest layout signoff records codesweep bandedge crossings mismatch lolevel lowave ifcap30 share linearity modelrecords s11curve plots cases
+.PHONY: all sim test deps pytest layout signoff records codesweep bandedge crossings mismatch lolevel lowave headroom ifcap30 share linearity modelrecords s11curve plots cases
 
 all: test
 
@@ -34,7 +34,7 @@ signoff: layout
 # recorded runs, outside CI
 CROSSINGS := signoff/records/crossings.toml
 
-records: codesweep bandedge crossings mismatch lolevel lowave ifcap30 share linearity modelrecords s11curve
+records: codesweep bandedge crossings mismatch lolevel lowave headroom ifcap30 share linearity modelrecords s11curve
 
 codesweep: layout
 	signoff sim $(MAIN) codesweep --corner tt,ss_cold,ss_hot,ff_cold
@@ -61,6 +61,10 @@ lolevel: layout
 lowave:
 	signoff sim $(MAIN) lowave --corner tt,ss_cold,ss_hot,ff_cold --schematic
 
+# operating-point margins of the bleeders, cascodes, pair, sinks and switches
+headroom:
+	signoff sim $(MAIN) headroom --corner tt,ss_cold,ss_hot,ff_cold --schematic
+
 # the ifband row at ss_hot on a copy whose IF low-pass capacitor is 30 % larger
 ifcap30: layout
 	rm -rf build/ifcap30 && mkdir -p build/ifcap30/build
@@ -70,17 +74,20 @@ ifcap30: layout
 share:
 	signoff sim $(MAIN) share --corner tt,ss_cold,ss_hot,ff_cold --schematic
 
-# intercept and compression at tt and ff_cold. both benches run, and the target fails if either did.
-# the intercept is kept in model/linearity.txt for the model's third-order term
+# intercept and compression at tt, then at ff_cold. each corner runs both benches and fails if either did.
+# the intercept at tt is kept in model/linearity.txt for the model's third-order term
 TWOTONE_LOG := build/signoff/murmix.sim.twotone/spec/twotone/tt/post.log
 linearity: layout
 	status=0; for bench in twotone compression; do \
-	  signoff sim $(MAIN) $$bench --corner tt,ff_cold || status=1; \
+	  signoff sim $(MAIN) $$bench --corner tt || status=1; \
 	done; exit $$status
 	grep -E '^(iip3_dbm|pin_m40_dbm|if400_m40_dbv|if600_m40_dbv) = ' $(TWOTONE_LOG) > build/linearity.txt
 	test $$(wc -l < build/linearity.txt) -eq 4
 	{ echo "# written by make linearity from the two-tone bench at tt, core blocks extracted"; \
 	  cat build/linearity.txt; } > model/linearity.txt
+	status=0; for bench in twotone compression; do \
+	  signoff sim $(MAIN) $$bench --corner ff_cold || status=1; \
+	done; exit $$status
 
 # the model's long records at every corner, written to build/records
 modelrecords: layout
