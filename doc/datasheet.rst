@@ -83,7 +83,7 @@ Operating conditions
    * - IF load
      - 200 fF on each pin
    * - Coils, off core
-     - gate 13.5 nH, degeneration 0.8 nH, notch 8 nH, each with a series resistance for a Q of 8 at 2.0 GHz
+     - gate 13.5 nH, degeneration 0.8 nH, notch 4 nH, each with a series resistance for a Q of 8 at 2.0 GHz
 
 Code selection
 --------------

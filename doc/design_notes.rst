@@ -130,3 +130,61 @@ Model: read windows
 -------------------
 
 The model's testbench first chose its read windows by comparing times, which could add one sample to a window. The leakage of the 400 MHz line then moved the 200 MHz third-order product by 0.15 dB between windows, and the testbench refused the run. Windows are now whole numbers of steps.
+
+Image rejection redesign
+========================
+
+The notes below come from the redesign for more image rejection. Unless a note says otherwise, a sized variant was run from a copy of the project with the sizes edited, as ``signoff sim signoff/murmix.toml codesweep --corner C --schematic`` (best code of the transient sweep), and the figures are schematic.
+
+Rejection held by the branch's loss at RF
+-----------------------------------------
+
+The plan's last sizing (switches of 16 um, 0.6 mA of bleed, a 6 nH coil with its capacitors scaled by 4/3, a 580 ohm load) read 19.3 dB at tt, and a 5 nH coil with 12 um switches read 20.4 dB, against the 20 dB target. A current budget at tt, with ammeters at the pins of the pair, quad, notch and bleeders and the quad held in one state as in the share bench, showed why the gains were small. At 2.0 GHz the branch draws 4.3 mS a side of conductance, as much as the quad's 5.7 mS, because a coil of Q 8 near its pole is a loss of about 1 / (Q w L/2) a side. The quad then takes only -5.3 dB of the pair's RF current. With the branch's loss at the image near R_n and its loss at RF near 1 / (Q w L/2), rejection goes as 1 / (1 + u) and the quad's RF share as u / (1 + u), where u is the quad's conductance times w L/2 times Q. For a coil of Q 8 the two trade against each other whatever the coil, so rejection is bought with RF share, and so with gain and noise.
+
+The design takes the rejection. A 4 nH coil with every branch capacitor doubled and 8 um switches read 21.1 dB at tt on the schematic, and the drawn core reads 20.0 to 21.5 dB at the four corners (``make codesweep``, extracted). The quad's share of the RF current fell from -3.2 dB to about -8 dB (``make share``).
+
+Variants that did not help
+--------------------------
+
+- Bank switches twice as wide as their capacitors' scaling lowered rejection at tt by 0.4 dB and gain by 1.4 dB. The junctions on the coil side load ln_p and ln_n, which moves the pole down.
+- Raising the source nodes by a longer replica resistor in the bias (0.22 V to 0.32 and 0.43 V above the pair's source) left rejection at 19.9 dB, so the pair's modulation at twice the LO through its drain voltage does not limit it.
+- A smaller pole capacitor, with the end capacitors enlarged to hold the zero, raised the image share and lowered the RF share by about as much. The current budget showed the branch slightly capacitive at 2.0 GHz, so the pole with the ln-node junctions lies just below 2.0 GHz, but no net gain followed from raising it. Cb stays twice the first design's.
+
+Bank units four times too large
+-------------------------------
+
+The first doubled bank was entered in 20 um units (0.8 pF) where 14.14 um units (0.4 pF) double the first bank. The zeros then spread from 1.02 to 1.47 GHz at tt with steps near 5 %, and rejection at the slow corners fell by 0.5 dB. The bank is in 14.14 um units, one for bit 0, two for bit 1 and four for bit 2.
+
+IF load against headroom
+------------------------
+
+The load sized for gain costs headroom at the slow corners, where the switches' drains fall towards triode. With 0.47 mA of bleed, raising the load from about 690 to 1000 ohm (res_high_po lengths 5.0 to 7.2 um) raised gain at tt from 15.6 to 16.7 dB but dropped it at ss_hot from 12.7 to 8.1 dB. More bleed lowers the quad's DC current and so the drop across the load. With 0.65 mA of bleed and a load of about 870 ohm, gain rose by 0.7 to 1.4 dB and rejection by 0.4 to 0.8 dB at every corner, extracted, with the quad's DC still 1.64 times the RF peak at ff_cold.
+
+Quad current at ff_cold
+-----------------------
+
+With 0.555 mA of bleed the quad's DC current was 1.40 times the pair's RF current peak at ff_cold (``make lowave``, schematic), short of the 1.5 that keeps it from cutting off on the tone's troughs. The bleed was lowered to 0.47 mA, which gave 1.55 on the schematic. The drawn core then read 2.14 with the same netlists extracted, because the extracted input network passes about 23 % less RF current into the pair. The quad-current row judges the extracted core, and the bleed was raised to 0.65 mA on that figure.
+
+The first reading of the quad-current bench was negative. The ammeter between x and the quad's source pin reads the quad's current as flowing out of the quad, and the bench now takes its sign into account.
+
+Cascode headroom
+----------------
+
+The first cascodes were 20 um wide, biased by a replica pfet over a resistor into an nfet sink. An operating-point run at every corner (``signoff sim signoff/murmix.toml headroom --corner tt,ss_cold,ss_hot,ff_cold --schematic``) showed the bleeders only 7 mV out of triode at ss_cold and 9 mV at ss_hot. The narrow cascode needs 1.2 to 1.3 V of source-gate voltage there, partly from its body effect, so its gate must sit near 0.1 V to leave the bleeder 0.35 V, and the nfet sink that set the bias current fell into triode. A longer resistor did not help. The cascodes are now 40 um wide, and their gate comes from a replica over a 5:1 resistor divider to vss, which needs no headroom below the gate. The bleeders then keep 107 mV beyond their saturation voltage at ss_cold (165 mV at ss_hot, 320 mV at tt) and the cascodes at least 0.42 V at every corner, on the schematic.
+
+Gate coil
+---------
+
+The narrow quad raises the source nodes' impedance, and with it the Miller term at the pair's gates. The gate and degeneration coils were swept on the drawn core (``signoff sim signoff/murmix.toml s11 --corner tt,ss_cold,ss_hot,ff_cold`` with lgate and lsrc edited). The worst S11 over all codes and corners and the rejection at ss_cold were:
+
+=========  =========  ===============  ====================
+Lg         Ls         worst S11        rejection, ss_cold
+=========  =========  ===============  ====================
+13.5 nH    0.8 nH     -8.8 dB          20.0 dB
+14 nH      0.9 nH     -10.9 dB         19.7 dB
+14 nH      1.0 nH     -11.4 dB         19.6 dB
+14.5 nH    1.0 nH     -9.8 dB
+15.5 nH    0.8 nH     -6.9 dB
+=========  =========  ===============  ====================
+
+The coils stay at 13.5 and 0.8 nH, which keep rejection above 20 dB at ss_cold. S11 at the trimmed code is at most -12 dB at every corner, and the worst code (code 0 at ff_cold) misses the -10 dB target.

@@ -15,20 +15,20 @@ Drawn blocks
      - Matching
      - Picture
    * - murmix_gm
-     - 214.9 x 102.9
-     - Pair in four parts of 15 fingers, A B B A, with shorted dummies at both ends. Sinks in one row of two 76-finger halves whose drain strips interleave A B B A from the centre, dummies at both ends. DC blocks (three 25.95 um units a side) and gate resistors mirrored about the axis. Foot capacitor of twelve 28.8 um units between the two sink buses.
+     - 214.9 x 121.1
+     - Pair in four parts of 15 fingers, A B B A, with shorted dummies at both ends. Sinks in two rows of 80 fingers of 9.375 um at l = 2, whose gates face each other on one vbn bus, with a shorted dummy at each row end. Each row's drain strips run A B B A from the centre, mirrored with p and n swapped, and the other row holds the opposite order, so both sinks share one centroid. DC blocks (three 25.95 um units a side) and gate resistors mirrored about the axis. Foot capacitor of twelve 28.8 um units, whose straps reach the lf tracks of both sink rows.
      - ``doc/murmix_gm.png``
    * - murmix_quad
-     - 104.4 x 36.2
-     - Each switch in two halves, one row M1 M3 M2 M4 M4 M2 M3 M1 with dummies at the ends, so all four share one centroid. One metal 2 track a net. The gate tracks run in the same order above and below the row, so both outputs see the same gate coupling. LO coupling arrays (four 15.95 um units a side) and bias resistors mirrored.
+     - 92.1 x 36.2
+     - Each switch in two halves of one 4 um finger, one row M1 M3 M2 M4 M4 M2 M3 M1 with shorted dummies at the ends, so all four share one centroid and the halves of each switch mirror each other with their sources inward. One metal 2 track a net. The gate tracks run in the same order above and below the row, both gate and both output tracks span the whole row, and each output rises in two mirrored gaps, so both outputs see the same gate coupling. LO coupling arrays (four 15.95 um units a side) and bias resistors mirrored.
      - ``doc/murmix_quad.png``
    * - murmix_bleed
-     - 35.7 x 23.9
-     - Two rows of 26 fingers sharing one nwell ring, drains in a checkerboard (x_p, x_n alternating in one row and x_n, x_p in the other), one dummy finger at each row end.
+     - 70.8 x 50.5
+     - Two rows of 30 fingers of 20 um share one nwell ring, with a shorted dummy finger at each row end. The 14 drain strips of each row alternate between c_p and c_n and run in the opposite order in the other row, so both sources share one centroid. The two 8-finger cascodes are a mirrored pair below the lower row in the same nwell, and each source node rises in one metal 3 line from its cascode's centre to its drain tracks in both rows.
      - ``doc/murmix_bleed.png``
    * - murmix_notch
-     - 103.3 x 86.9
-     - The p half is the mirror image of the n half about the block's axis: end capacitor on top, bank capacitors below it, each switch level with its own capacitor. Pole capacitor on the axis, code inverters and pull-downs on the axis below the banks.
+     - 166.2 x 100.2
+     - The p half is the mirror image of the n half about the block's axis. The two pole units sit side by side on the axis, and each side's two end-capacitor units follow in the top row with their top plates facing each other under the x pin. The bank lies below in two columns of equal 14.14 um units, bit 2 on top and bit 0 at the bottom, joined by one metal 4 trunk from the inner end capacitor, with each switch level with its own units. The code inverters and pull-downs sit on the axis below the banks.
      - ``doc/murmix_notch.png``
 
 The pictures are made by ``make plots`` (``doc/layout_png.py``).
@@ -36,28 +36,30 @@ The pictures are made by ``make plots`` (``doc/layout_png.py``).
 Extraction
 ----------
 
-Magic's rules for the kit count the metal 4 over metal 3 overlap across each MIM, which adds about 4.5 % to every MIM in the extracted netlists (see the design notes). This accounts for most of the wiring capacitance that the extraction reports for the transconductor (2.0 pF, of which 0.93 pF lies across the foot capacitor and 0.18 pF across each DC block) and for the notch (0.64 pF).
+Magic's rules for the kit count the metal 4 over metal 3 overlap across each MIM, which adds about 4.5 % to every MIM in the extracted netlists (see the design notes). This accounts for most of the wiring capacitance that the extraction reports for the transconductor (2.0 pF, of which 0.93 pF lies across the foot capacitor and 0.18 pF across each DC block) and for the notch.
 
-The foot capacitor's bottom plates sit on lf_n and put about 0.22 pF from it to ground, and the pole capacitor's bottom plate puts 5 fF more on ln_n than on ln_p. Both follow the terminal order of the schematic.
+The foot capacitor's bottom plates sit on lf_n and put about 0.22 pF from it to ground, and the two pole units' bottom plates, both on ln_n, put 9 fF more on it than on ln_p (55.2 against 46.2 fF to ground). Both follow the terminal order of the schematic.
 
 Floorplan and wire loads
 ------------------------
 
-The nets between the blocks are not drawn. ``spice/murmix.sp`` loads each of them with 0.1 fF per um of wire (a 1 um metal 3 line over field, from the kit's extraction rules) over its length in the floorplan below, with the notch turned by 180 degrees so that its x and ln pins face the transconductor. The IF stage and the bias are placed at their schematic's estimated size.
+The nets between the blocks are not drawn. ``spice/murmix.sp`` loads each of them with 0.1 fF per um of wire (a 1 um metal 3 line over field, from the kit's extraction rules) over its length in the floorplan below. The notch is turned by 180 degrees and centred on the transconductor's axis, so that its x and ln pins face the quad and both x routes have the same length. The IF stage and the bias are placed at their schematic's estimated size.
 
 ::
 
-      x (um) 0          103 108       150 155    191    215
-  y 230      +------------+                +--------+
-             |            |                |  bias  |
-  y 199      |            +---------+      +--------+
-             |   notch    |  ifout  |      | bleed  |
-  y 159      |  (turned)  +---------+------+--------+--+
-             |            |          quad             |
-  y 113      +------------+---------------------------+
-  y 103      +----------------------------------------+
-             |            transconductor              |
-  y 0        +----------------------------------------+
+      x (um) 0  10   52 62        154 164   191 201   235 242
+  y 287            +-----------------------+
+                   |                       |
+                   |     notch (turned)    |  +-------+
+                   |                       |  | bias  |
+  y 187            +-----------------------+  +-------+  y 192
+                                             +---------+  y 182
+             +-----+  +----------+           |  bleed  |
+             |ifout|  |   quad   |           |         |
+  y 131      +-----+  +----------+           +---------+
+  y 121  +-------------------------------------+
+         |            transconductor           |
+  y 0    +-------------------------------------+
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +71,8 @@ The nets between the blocks are not drawn. ``spice/murmix.sp`` loads each of the
      - Load (fF)
    * - x_p, x_n
      - transconductor top to quad, notch and bleeders
-     - 190
-     - 19
+     - 200
+     - 20
    * - o_p, o_n
      - quad top to the IF stage
      - 60
@@ -101,13 +103,13 @@ The nets between the blocks are not drawn. ``spice/murmix.sp`` loads each of the
      - 16
    * - vb_lo
      - bias to the quad's bias resistors
-     - 40
-     - 4
+     - 60
+     - 6
    * - vbn
      - bias to the sinks and the followers' sinks
      - 380
      - 38
-   * - vbp
+   * - vbp, vbc
      - bias to the bleeders, loaded to vdd
      - 30
      - 3
