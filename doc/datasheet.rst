@@ -88,9 +88,9 @@ Operating conditions
 Code selection
 --------------
 
-The notch code must be chosen for each part, because the MIM spread moves the zero by about 11 % from the slow to the fast corner. In the figures below the code is picked inside each bench by a short AC run of the whole circuit with the LO at balance. At every code the run takes the ratio of the source-node voltage to the pair's gate-source voltage, finds its minimum between 0.9 and 2.2 GHz, and checks that each code step lowers it. The code whose zero lies nearest 1.23 GHz is kept.
+The notch code must be chosen for each part, because the MIM spread moves the zero by about 11 % from the slow to the fast corner. In the figures below the code is picked inside each bench by a short AC run of the whole circuit with the LO at balance. At every code the run takes the ratio of the source-node voltage to the pair's gate-source voltage, finds its minimum between 0.9 and 2.2 GHz, and checks that each code step lowers it. The code whose zero lies nearest 1.24 GHz is kept.
 
-The target is above the image because the quad's conductance and the pair's current vary at twice the LO. They carry image current to 2.0 GHz at the source nodes, where the branch does not short it. A transient sweep of all eight codes (``make codesweep``, extracted) finds the best image rejection with the AC zero near 1.23 GHz at every corner, and the trimmed code is within 0.07 dB of the best one.
+The target is above the image because the quad's conductance and the pair's current vary at twice the LO. They carry image current to 2.0 GHz at the source nodes, where the branch does not short it. A transient sweep of all eight codes (``make codesweep``, extracted) finds the best image rejection with the AC zero near 1.24 GHz at every corner, and the trimmed code is the best one at every corner.
 
 On silicon the same choice is made by measuring the IF output with an equal tone at 1.2 GHz at each of the eight codes and keeping the code with the smallest output. A start-up search that does this from an on-chip image tone is later work.
 
@@ -103,16 +103,16 @@ On silicon the same choice is made by measuring the IF output with an equal tone
      - AC zero (MHz)
    * - tt
      - 3
-     - 1236.9
+     - 1252.3
    * - ss_cold (1.62 V, -20 C)
      - 2
-     - 1210.4
+     - 1225.3
    * - ss_hot (1.62 V, 85 C)
-     - 1
-     - 1249.7
+     - 2
+     - 1223.7
    * - ff_cold (1.98 V, -20 C)
      - 5
-     - 1238.7
+     - 1251.2
 
 Characteristics
 ---------------
@@ -136,49 +136,49 @@ Minimum, typical and maximum are taken over the four corners tt, ss_cold, ss_hot
      - Source
    * - Conversion gain
      - 2.0 GHz to 400 MHz
-     - 17.4
-     - 18.5
-     - 19.5
+     - 12.4
+     - 15.2
+     - 16.9
      - dB
      - extracted
    * - Image rejection
      - equal tones at 2.0 and 1.2 GHz
-     - 14.9
-     - 16.2
-     - 16.2
+     - 20.9
+     - 22.8
+     - 22.8
      - dB
      - extracted
    * - Image rejection over the IF band
      - IF 300 to 500 MHz, worst point
-     - 11.8
-     - 13.6
-     - 13.6
+     - 18.0
+     - 19.4
+     - 19.4
      - dB
      - model
    * - Spur margin
      - 400 MHz line above every other 200 MHz grid line to 2.0 GHz
-     - 50.5
-     - 54.7
-     - 55.7
+     - 55.2
+     - 57.6
+     - 58.3
      - dB
      - extracted
    * - IF -3 dB bandwidth
      - 200 fF a pin, ss_hot only
-     - 676
+     - 552
      -
      -
      - MHz
      - extracted
    * - S11
      - worst over 1.9 to 2.1 GHz
-     - -14.29
-     - -12.55
-     - -12.15
+     - -16.7
+     - -15.1
+     - -12.8
      - dB
      - extracted
    * - LO line below the IF line
      - tt, 30 mismatch samples
-     - 35.3
+     - 32.2
      - 45.5 (mean)
      - 53.1
      - dB
@@ -192,41 +192,41 @@ Minimum, typical and maximum are taken over the four corners tt, ss_cold, ss_hot
      - extracted
    * - Power
      - supply and reference, LO source excluded
-     - 5.74
-     - 6.64
-     - 7.26
+     - 5.76
+     - 6.58
+     - 7.34
      - mW
      - extracted
    * - SSB noise figure
      - an estimate from .noise, 3 dB added for the image band
-     - 8.6
-     - 9.1
-     - 10.0
+     - 11.5
+     - 12.1
+     - 14.1
      - dB
      - extracted
    * - Input third-order intercept
      - tt, tones at 2.0 and 2.2 GHz, 200 MHz product
      -
-     - -10.7
+     - -9.5
      -
      - dBm
      - extracted, ``make linearity``
    * - Input 1 dB compression
      - tt, 2.0 GHz
      -
-     - -20.2
+     - -18.0
      -
      - dBm
      - extracted, ``make linearity``
    * - Common-mode kick decay
      - 0.1 V under both RF legs, LO off and on
-     - 48.5
-     - 50.2
-     - 54.0
+     - 41.4
+     - 44.7
+     - 47.3
      - dB
      - extracted
 
-The power row of the specification is judged at tt. The minimum and maximum power come from the same conversion runs at the other corners. The minimum of image rejection over the IF band is at ss_cold, where the trimmed code 2 falls to 11.8 dB at 300 MHz (image at 1.3 GHz).
+The power row of the specification is judged at tt. The minimum and maximum power come from the same conversion runs at the other corners. The minimum of image rejection over the IF band is at ss_cold, 18.0 dB in the model; the transistor run at the band edges (``make bandedge``) reads 17.8 dB there. The LO line and DC offset rows' mean and maximum are those of the first design and were not rewritten; the redesign's worst LO figure over 30 samples is 32.2 dB.
 
 Model
 -----

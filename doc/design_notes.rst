@@ -188,3 +188,25 @@ Lg         Ls         worst S11        rejection, ss_cold
 =========  =========  ===============  ====================
 
 The coils stay at 13.5 and 0.8 nH, which keep rejection above 20 dB at ss_cold. S11 at the trimmed code is at most -12 dB at every corner, and the worst code (code 0 at ff_cold) misses the -10 dB target.
+
+LO feedthrough with the narrow quad
+-----------------------------------
+
+With the sinks at l = 1 the worst of 30 samples read 31.4 dB on the schematic and 31.7 dB extracted, and the 300-sample record 29.1 dB, three samples below the 30 dB row. The commutated DC imbalance is as before, but the quad now takes about 5 dB less of the RF current, so the wanted line falls and the LO line does not. Switches of 16 um at l = 0.3 gained only 1 dB, and the same sample stayed the worst, so the switches were not the cause. The sinks' current mismatch, about 3 uA sigma, was: at l = 2 and w = 750 the worst of 30 rose to 37.5 dB on the schematic. The drawn core reads 32.2 dB over 30 samples and 35.6 dB over 300 on the schematic.
+
+Targets missed
+--------------
+
+The gain, noise, LO feedthrough and S11 targets are missed, each after the attempts below (figures extracted unless marked):
+
+- Gain of 17 to 20 dB: a larger IF load (headroom, see above), 10 and 12 um switches (+1.1 and +1.7 dB at tt on the schematic, with 0.6 and 0.9 dB less rejection), and 0.65 mA of bleed with an 870 ohm load (+0.7 to +1.4 dB, kept). Best: 15.2 dB at tt, 12.4 dB at ss_hot.
+- Noise estimate of at most 11 dB: the same three designs read 11.7 to 14.7, 12.0 to 14.0 and 11.5 to 14.1 dB. The IF stage's share of the noise is 74 to 87 %, referred through the lower gain. Best: 11.5 dB at ff_cold, 12.1 dB at tt, 14.1 dB at ss_hot; the 12 dB stretch row is missed at three corners.
+- LO feedthrough of at least 33 dB over 30 samples: sinks at l = 1 (31.7 dB), switches of 16 um at l = 0.3 (32.4 dB, schematic), sinks at l = 2 (32.2 dB, kept).
+- S11 of at most -10 dB at every code: see the gate coil above; 14 nH and 0.9 nH meet it (-10.9 dB) but take rejection at ss_cold below 20 dB.
+
+Each follows from the quad's smaller RF share, which is what the rejection is bought with.
+
+Two recorded runs failed
+------------------------
+
+``make ifcap30`` reads 488 MHz at ss_hot with the IF low-pass capacitor 30 % larger, below the 500 MHz row, where the first design read 604 MHz. The load was raised for gain and its capacitor cut to keep 552 MHz as drawn, and the second pole was left as it was. ``make linearity`` at ff_cold was refused by the two-tone reader, because the 200 MHz product moved by 0.149 dB between the periods ending at 70 and 80 ns at -40 dBm. Its cause was not traced, and a longer run was not tried.

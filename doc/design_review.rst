@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut. T1 to T7 came from a review of the image-rejection redesign and are covered on the redesigned core. The figures of R1 to D3 are those of the first design. S1 to S5, from the review of the start-up search, wait for the search's parts.
 
 Unless a line says otherwise, figures below come from the four core blocks extracted (capacitance only) with the IF stage and bias as schematic, made by the command named beside them. The records they cite are in the records document.
 
@@ -84,3 +84,38 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - serious
      - The AC run is kept and aimed at 1.23 GHz, the zero at which the transient sweep of the extracted core finds the best rejection at every corner. The bank was widened and recentred so that this zero lies inside it at every corner.
      - Recorded code sweep (``make codesweep``): the trimmed code is within 0.07 dB of the best at every corner (0.05 dB at ss_cold, 0.07 dB at ff_cold, the best code itself at tt and ss_hot). The model carries the same path, as the quad's conductance and the pair's current varying at twice the LO, and matches the sweep within 0.81 dB at every code and corner (``make modelrecords``). Without the pair's part it missed by up to 1.4 dB at tt.
+   * - T1
+     - A bleed of 0.8 to 1.0 mA leaves the quad's DC current below 1.5 times the RF peak, so it cuts off on the tone's troughs.
+     - serious
+     - The bleed stops at 0.65 mA a side, with narrower switches and a smaller coil taking the rest.
+     - Row quad_current at every corner, from ammeters at the quad's pins on the extracted core: at least 1.59 (ff_cold); ``make crossings``: at least 1.64. ``make lowave`` (schematic): 1.21 at ff_cold, where the schematic's unmatched input passes more RF current. ``make linearity``: P1dB -18.0 dBm at tt and -18.4 dBm at ff_cold.
+   * - T2
+     - A larger IF load could miss the IF bandwidth row.
+     - serious
+     - The load is about 870 ohm, and its capacitor was cut from 6.3 to 4.8 um square.
+     - Row if_bandwidth: 552 MHz at ss_hot. ``make ifcap30``: 488 MHz, a recorded miss, so a 30 % error of the second pole's capacitor is no longer covered.
+   * - T3
+     - Gain above 20 dB costs IIP3 dB for dB.
+     - serious
+     - The load is sized for gain within the headroom of the slow corners, and gain stays below 17 dB.
+     - ``make linearity``: IIP3 -9.5 dBm at tt; the ff_cold two-tone run was refused by its reader (not settled). Row conversion_gain: 16.9 dB at ff_cold.
+   * - T4
+     - No row of the plan's table reaches 20 dB at every corner.
+     - serious
+     - A 4 nH coil with every branch capacitor and bank switch doubled, 8 um switches, and the trim aimed at 1.24 GHz.
+     - ``make codesweep``: 20.9 to 22.8 dB at the trimmed code, which is the best code at every corner. ``make bandedge``: at least 17.8 dB at IF 300 and 500 MHz. ``make modelrecords``: at least 18.0 dB over the band. ``make share``: -10 dB of RF and -29 to -31 dB of image current into the quad.
+   * - T5
+     - Wider bleeders load the source nodes and slow them against the LO envelope.
+     - serious
+     - A 40 um pfet cascode between each bleeder and its source node, biased from a replica over a resistor divider.
+     - ``make lowave`` and ``make share`` at every corner (schematic). ``make headroom``: the bleeders keep 107 mV beyond saturation at ss_cold and the cascodes at least 0.42 V.
+   * - T6
+     - LO feedthrough falls with larger bleeders and a smaller RF share.
+     - minor
+     - Bleeders at l = 2 behind the cascodes, and the sinks at l = 2, which halves their current mismatch.
+     - Row lo_feedthrough, 30 samples: 32.2 dB at worst (the 33 dB target is missed). ``make mismatch``: 35.6 dB at worst over 300 samples on the schematic. Row bleed_mismatch: at most 2.4 uA over 30 samples.
+   * - T7
+     - S11 moves with the source-node impedance.
+     - minor
+     - The gate and degeneration coils were swept on the drawn core and kept at 13.5 and 0.8 nH, which hold image rejection above 20 dB at ss_cold.
+     - Row s11 at every corner: at most -12.8 dB at the trimmed code; over all codes -8.8 dB at worst (ff_cold, code 0), so the -10 dB target is missed there.

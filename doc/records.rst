@@ -3,6 +3,91 @@ Records
 
 These runs are too long for CI or answer a question of the design review once. Each is a make target, and each table names its command. Unless a table says otherwise, the four core blocks are extracted (capacitance only) and the IF stage and bias are schematic, with the wire loads of the floorplan. Figures are as printed, rounded.
 
+Image rejection redesign
+------------------------
+
+The core was resized for more image rejection: 8 um switches, bleeders of 0.65 mA behind 40 um cascodes, a 4 nH notch coil with the pole, end and bank capacitors and the bank switches doubled, sinks at twice the length, and an IF load of about 870 ohm. The targets below go beyond the specification. Both columns are extracted. The first design's figures come from the records of that design and its ``signoff run``, except the band edges and the quad current, which come from the bandedge and quadcurrent benches run on that design's commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 22 22 10
+
+   * - Target
+     - Command
+     - First design
+     - Redesign
+     - Met
+   * - Image rejection at 400 MHz, at least 20 dB at every corner
+     - ``make codesweep``
+     - 16.2 (tt), 14.9 (ss_cold), 15.9 (ss_hot), 15.9 (ff_cold) dB
+     - 22.8 (tt), 20.9 (ss_cold), 21.3 (ss_hot), 22.8 (ff_cold) dB
+     - yes
+   * - Image rejection over 300 to 500 MHz, at least 15 dB, transistors at the band edges
+     - ``make bandedge``
+     - 13.8, 11.9, 13.0, 13.2 dB
+     - 19.2, 17.8, 18.2, 19.2 dB
+     - yes
+   * - Same, model over the band at the trimmed code
+     - ``make modelrecords``
+     - 11.8 dB at worst (ss_cold)
+     - 19.4, 18.0, 18.3, 18.6 dB
+     - yes
+   * - Gain 17 to 20 dB
+     - ``signoff run signoff/murmix.toml``
+     - 17.4 to 19.5 dB
+     - 15.2 (tt), 14.3 (ss_cold), 12.4 (ss_hot), 16.9 (ff_cold) dB
+     - no
+   * - S11 at most -10 dB at every corner and code
+     - ``signoff run signoff/murmix.toml`` (s11 prints every code)
+     - -11.0 dB at worst (ff_cold)
+     - -8.8 dB at worst (ff_cold, code 0); at most -12.8 dB at the trimmed code
+     - no
+   * - IF bandwidth at least 550 MHz at ss_hot
+     - ``signoff run signoff/murmix.toml``
+     - 676 MHz
+     - 552 MHz
+     - yes
+   * - LO feedthrough at least 33 dB, worst of 30 samples
+     - ``signoff run signoff/murmix.toml``
+     - 35.3 dB
+     - 32.2 dB (35.6 dB worst of 300 on the schematic, ``make mismatch``)
+     - no
+   * - Noise estimate at most 11 dB
+     - ``signoff run signoff/murmix.toml``
+     - 8.6 to 10.0 dB
+     - 11.5 (ff_cold) to 14.1 (ss_hot) dB, 12.1 dB at tt
+     - no
+   * - Power at most 7 mW at tt
+     - ``signoff run signoff/murmix.toml``
+     - 6.64 mW
+     - 6.58 mW
+     - yes
+   * - IIP3 no lower than -10.7 dBm at tt
+     - ``make linearity``
+     - -10.7 dBm
+     - -9.5 dBm
+     - yes
+   * - Quad DC current at least 1.5 times the RF peak, every corner and crossing
+     - row quad_current, ``make crossings``
+     - 2.36 to 2.69
+     - 1.59 (ff_cold) to 1.87 (ff_hot_low)
+     - yes
+
+The missed targets trade against image rejection through the notch coil's Q of 8 (design notes, image rejection redesign). Other records of the redesign, extracted unless marked:
+
+- Code sweep: the trimmed code is the best code at every corner (3, 2, 2 and 5), with image rejection by code at tt of 18.7, 20.6, 22.1, 22.8, 22.7, 21.9, 20.9 and 19.7 dB; the AC zeros at tt run from 1396 to 1117 MHz, and the trim target is 1.24 GHz.
+- Crossings (``make crossings``): gain 13.9 to 16.3 dB, image rejection 20.7 to 24.0 dB, S11 at the trimmed code -10.1 dB at worst (ff_hot_low), IF bandwidth 572 to 832 MHz, common-mode kick decay 39.6 dB at worst, quad current ratio 1.64 at worst; every row holds.
+- Mismatch (``make mismatch``): LO line 35.6 to 92.1 dB below the IF over 300 samples on the schematic (sigma 8.9 dB), DC offset up to 28.2 mV; over 30 extracted conversion samples image rejection 22.62 to 22.87 dB and gain 15.15 to 15.27 dB.
+- LO level (``make lolevel``): at -3, 0 and +3 dBm gain 15.1, 15.2, 14.7 dB and rejection 21.9, 22.8, 23.5 dB at tt; gain 14.6, 14.3, 12.3 dB and rejection 20.2, 20.9, 20.9 dB at ss_cold.
+- Source-node currents (``make lowave``, schematic): the quad's mean over the pair's RF peak is 1.53, 1.49, 1.58 and 1.21 at tt, ss_cold, ss_hot and ff_cold, and one quad side falls to 4 uA at the LO crossings at ff_cold. The schematic's input is not matched for the drawn transconductor, so it passes 20 to 30 % more RF current than the extracted circuit, on which the quad_current row is judged.
+- Headroom (``make headroom``, schematic): the bleeders keep 107, 165, 320 and 506 mV beyond saturation at ss_cold, ss_hot, tt and ff_cold, the cascodes at least 0.42 V, the pair at least 0.15 V, the sinks at least 40 mV (ff_cold) and the switches at balance at least 0.44 V.
+- IF capacitor 30 % larger (``make ifcap30``): 488 MHz at ss_hot, which misses the 500 MHz row. The drawn design keeps 552 MHz, so its margin no longer covers a 30 % capacitor error. The target fails, as a recorded miss.
+- Current share (``make share``, schematic): the quad takes about -10 dB of the pair's RF current and -29 to -31 dB of its image current at the trimmed code, against -3.2 and -15 to -16 dB in the first design.
+- Linearity (``make linearity``): IIP3 -9.5 dBm and P1dB -18.0 dBm at tt, P1dB -18.4 dBm at ff_cold. The two-tone run at ff_cold was refused by its reader, because the 200 MHz product moved by 0.149 dB between the two periods read at -40 dBm, so no IIP3 is given there.
+- Model (``make modelrecords``): image rejection of every code within 0.57 dB of the transistor sweep at every corner (0.26 dB at tt), the same best code, and gain within 0.28 dB.
+
+The sections below hold the first design's tables, kept for the comparison above. They were not rewritten with the redesign's figures, which are the ones given in this section.
+
 Notch code sweep
 ----------------
 

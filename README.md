@@ -1,14 +1,14 @@
 # Murmix
 
-Murmix is a double-balanced Gilbert down-conversion mixer IP for SKY130. It converts RF at 2.0 GHz with a low-side LO at 1.6 GHz to an IF of 400 MHz, and rejects the 1.2 GHz image inside the mixer. A series LC branch across the source nodes of the switching quad has its zero near the image, so the transconductor's image current flows through the branch instead of the quad. Between its zero and its pole the branch is inductive, and at 2.0 GHz it resonates out the capacitance of the source nodes. A 3-bit MIM bank on the branch's end capacitors trims the zero at each corner without moving the pole. The code is picked by a short AC run of the notch at 1.23 GHz, where a transient sweep of all codes finds the best rejection. The technique follows "A low noise frequency controllable image rejection mixer for 2 GHz applications in 0.18 um CMOS", sections II and III.
+Murmix is a double-balanced Gilbert down-conversion mixer IP for SKY130. It converts RF at 2.0 GHz with a low-side LO at 1.6 GHz to an IF of 400 MHz, and rejects the 1.2 GHz image inside the mixer. A series LC branch across the source nodes of the switching quad has its zero near the image, so the transconductor's image current flows through the branch instead of the quad. Between its zero and its pole the branch is inductive, and at 2.0 GHz it resonates out the capacitance of the source nodes. A 3-bit MIM bank on the branch's end capacitors trims the zero at each corner without moving the pole. The code is picked by a short AC run of the notch at 1.24 GHz, where a transient sweep of all codes finds the best rejection. The technique follows "A low noise frequency controllable image rejection mixer for 2 GHz applications in 0.18 um CMOS", sections II and III.
 
-The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The transconductor, the quad, the bleeders and the notch are drawn in Magic from the kit's device generators, one Tcl script each, and every row of the specification simulates their extracted netlists. The IF stage and the bias are schematic. The coils are off core and belong to the testbenches, each an inductance with a fixed series resistance for a Q of 8 at 2.0 GHz (gate 13.5 nH, degeneration 0.8 nH, notch 8 nH).
+The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The transconductor, the quad, the bleeders and the notch are drawn in Magic from the kit's device generators, one Tcl script each, and every row of the specification simulates their extracted netlists. The IF stage and the bias are schematic. The coils are off core and belong to the testbenches, each an inductance with a fixed series resistance for a Q of 8 at 2.0 GHz (gate 13.5 nH, degeneration 0.8 nH, notch 4 nH).
 
 ```
                vdd
      ┌──────────┼────────────────────────────┐
 murmix_bleed    murmix_ifout: loads, RC, followers ──► if_p, if_n
- (pfet sources)   ▲ o_p, o_n
+ (cascoded pfets)   ▲ o_p, o_n
      │       murmix_quad ◄── lo_p, lo_n (MIM coupled, common mode vb_lo)
      └──► x_p, x_n ──┤
                      ├── murmix_notch:  x ─Ce+bank─ ln ═[Ln ∥ Cb]═ ln ─Ce+bank─ x
@@ -16,36 +16,38 @@ murmix_bleed    murmix_ifout: loads, RC, followers ──► if_p, if_n
                 murmix_gm ◄── rf_p, rf_n (Lg off core)
                      └── ls ─[Ls off core]─ lf: long sinks, MIM between the feet
 
-murmix_bias: iref ──► vbn, vbp, vb_gm, vb_lo
+murmix_bias: iref ──► vbn, vbp, vbc, vb_gm, vb_lo
 ```
 
 ## Results
 
-Figures from `signoff run signoff/murmix.toml` (extracted: the four core blocks as extracted by Magic, capacitance only, with the IF stage and bias as schematic; signoff labels such rows "met on the schematic" while any block is schematic) and from `signoff sim signoff/murmix.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --schematic` (schematic, every block from spice/ with the floorplan's wire loads). The trim picked code 3 at tt on the extracted core (zero at 1237 MHz) and code 4 on the schematic.
+Figures from `signoff run signoff/murmix.toml` (extracted: the four core blocks as extracted by Magic, capacitance only, with the IF stage and bias as schematic; signoff labels such rows "met on the schematic" while any block is schematic), and from the make targets named. The trim picked code 3 at tt, 2 at ss_cold and ss_hot and 5 at ff_cold, the best code of the extracted code sweep at every corner (`make codesweep`).
 
-| Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Bench |
-|---|---|---|---|---|---|
-| Conversion gain | at least 6 dB | 19.8 dB | 18.5 dB | 17.4 dB at ss_hot | conversion |
-| Image rejection | at least 10 dB (13 dB stretch) | 15.4 dB | 16.2 dB | 14.9 dB at ss_cold | conversion |
-| Spur margin of the 400 MHz line | at least 20 dB | 56.3 dB | 54.7 dB | 50.5 dB at ff_cold | conversion |
-| Power, tt only | at most 13 mW | 6.38 mW | 6.64 mW | | conversion |
-| Worst S11, 1.9 to 2.1 GHz, trimmed code | at most -7 dB | -6.2 dB (missed) | -12.55 dB | -12.15 dB at ff_cold | s11 |
-| IF -3 dB bandwidth, judged at ss_hot | at least 500 MHz | 572 MHz | | 676 MHz at ss_hot | ifband |
-| LO line below IF, tt, worst mismatch sample | at least 30 dB | 34.5 dB (300 samples) | 35.3 dB (30 samples) | | loleak |
-| SSB noise figure, an estimate from .noise | at most 12 dB (stretch) | 8.6 dB | 9.1 dB | 10.0 dB at ss_hot | noise |
-| Common-mode kick decay (own row) | at least 20 dB | 53.3 dB | 50.2 dB | 48.5 dB at ff_cold | cmkick |
-| Trimmed code (own row) | 1 to 6 | 4 | 3 | 1 at ss_hot, 5 at ff_cold | s11 |
-| Model gain against transistors, tt | within 1 dB | | 0.08 dB (model 18.46 dB) | | model |
-| Input third-order intercept, tt | | | -10.7 dBm | | twotone, `make linearity` |
-| Input 1 dB compression, tt | | | -20.2 dBm | | compression, `make linearity` |
+| Figure | Limit | Extracted, tt | Extracted, worst corner | Bench |
+|---|---|---|---|---|
+| Conversion gain | at least 6 dB | 15.2 dB | 12.4 dB at ss_hot | conversion |
+| Image rejection | at least 10 dB (13 dB stretch) | 22.8 dB | 20.9 dB at ss_cold | conversion |
+| Image rejection at IF 300 and 500 MHz | | 19.2 dB | 17.8 dB at ss_cold | bandedge, `make bandedge` |
+| Spur margin of the 400 MHz line | at least 20 dB | 57.6 dB | 55.2 dB at ss_cold | conversion |
+| Power, tt only | at most 13 mW | 6.58 mW | | conversion |
+| Worst S11, 1.9 to 2.1 GHz, trimmed code | at most -7 dB | -15.1 dB | -12.8 dB at ff_cold | s11 |
+| IF -3 dB bandwidth, judged at ss_hot | at least 500 MHz | | 552 MHz at ss_hot | ifband |
+| LO line below IF, tt, worst mismatch sample | at least 30 dB | 32.2 dB (30 samples) | 35.6 dB on the schematic (300 samples, `make mismatch`) | loleak |
+| SSB noise figure, an estimate from .noise | at most 12 dB (stretch) | 12.1 dB (missed) | 14.1 dB at ss_hot | noise |
+| Common-mode kick decay (own row) | at least 20 dB | 44.7 dB | 41.4 dB at ff_cold | cmkick |
+| Quad DC current over RF peak (own row) | at least 1.5 | 1.86 | 1.59 at ff_cold | quadcurrent |
+| Trimmed code (own row) | 1 to 6 | 3 | 2 at the slow corners, 5 at ff_cold | s11 |
+| Model gain against transistors, tt | within 1 dB | 0.19 dB | | model |
+| Input third-order intercept, tt | | -9.5 dBm | | twotone, `make linearity` |
+| Input 1 dB compression | | -18.0 dBm | -18.4 dBm at ff_cold | compression, `make linearity` |
 
-The gate coil is set for the extracted transconductor, whose DC blocks and wiring put about 50 fF from each gate to ground. Without that capacitance the schematic is matched above the band, and its S11 misses -7 dB (-6.2 dB at tt, -7.1 dB at ss_cold). The rows bind S11 to the extracted circuit, where it is met at every corner.
+Image rejection rose from 14.9 dB to 20.9 dB at the worst corner over the first design, with 8 um switches, cascoded 0.65 mA bleeders and a 4 nH notch with its capacitors doubled. The price is gain and noise: with a notch coil of Q 8 the branch's loss at RF takes part of the pair's current whenever the quad's conductance is lowered, so gain fell by about 3 to 5 dB and the noise estimate rose above its 12 dB stretch row. The design notes give the attempts and the analysis, and doc/records.rst the targets table of the redesign.
 
-The real-number model (model/murmix.sv) takes its parameters from block runs at the corner it is run at. Against the extracted transistors it gives the gain within 0.14 dB at every corner and the image rejection of every code within 0.81 dB at every corner (`make modelrecords` beside `make codesweep`). Its long records, image rejection over the IF band at every code and gain against IF, are in doc/records.rst, and doc/datasheet.rst gives every figure with its minimum, typical and maximum over the corners.
+The real-number model (model/murmix.sv) takes its parameters from block runs at the corner it is run at. Against the extracted transistors it gives the image rejection of every code within 0.57 dB at every corner, and the same best code (`make modelrecords` beside `make codesweep`).
 
-The drawn core, `signoff run signoff/murmix_core.toml`, ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match on all four blocks, and their own rows met at every corner (transconductance at least 22.9 mS against 17 mS, commutation at least -4.9 dB against -5.9 dB, bleeder current 0.35 to 0.37 mA against 0.31 to 0.44 mA with at most 4.5 uA between the sides over 30 samples, notch zeros reaching 1304 MHz and 1177 MHz against 1267 and 1193 MHz).
+The drawn core, `signoff run signoff/murmix_core.toml`, ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match on all four blocks, and their own rows met at every corner.
 
-`signoff run signoff/murmix.toml` ends SIGNOFF OPEN, because signoff/pending holds one listed miss: the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (see doc/design_notes.rst). Every other row and fault passes. Each planted slip is caught by some row: the IF capacitor four times too large by if_bandwidth, the end-capacitor slip by trim_range, by the model's notch table (model_notch_bottom) and by the drawn notch's notch_bottom, and a swapped quad cross-connection by the LVS of murmix_quad.
+`signoff run signoff/murmix.toml` ends SIGNOFF OPEN, because signoff/pending holds the rows of the start-up search and its logic, which are not built yet, and one listed miss: the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (17.9 dB at worst with the slip). Every other row and fault passes. The slip is caught by trim_range, by the model's notch table (model_notch_bottom) and by the drawn notch's notch_bottom.
 
 ## Set-up and use
 
@@ -60,7 +62,7 @@ Both install the pinned Python packages of requirements.txt first. `.ci/run` als
 
 `signoff` is the project's sign-off command and a tool that Murmix needs. It runs the benches at every corner of the specification and judges the figures. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending. `signoff/murmix.toml` holds every row of the specification on the whole circuit, and `signoff/murmix_core.toml` judges the drawn blocks: DRC, LVS, extraction and one row on each block alone.
 
-Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `crossings`, `mismatch`, `lolevel`, `lowave`, `ifcap30`, `share`, `linearity`, `modelrecords` and `s11curve` (`make records` runs them all). `make plots` draws the layout pictures and, from the records in build/records, the curves of the datasheet; it installs matplotlib from doc/requirements.txt.
+Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `bandedge`, `crossings`, `mismatch`, `lolevel`, `lowave`, `headroom`, `ifcap30`, `share`, `linearity`, `modelrecords` and `s11curve` (`make records` runs them all). `make plots` draws the layout pictures and, from the records in build/records, the curves of the datasheet; it installs matplotlib from doc/requirements.txt.
 
 ## Ports
 
