@@ -16,7 +16,7 @@ XRb_p vb_lo gl_p vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 XRb_n vb_lo gl_n vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 
 * switches: narrow, so the quad's conductance stays well below the notch branch's
-* at the image; 0.34 mA each at balance, about 40 uA/um
+* at the image; about 0.27 mA each at balance, 34 uA/um
 XM1 o_p gl_p x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM2 o_n gl_n x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM3 o_n gl_p x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
