@@ -20,7 +20,7 @@ Drawn blocks
      - ``doc/murmix_gm.png``
    * - murmix_quad
      - 92.1 x 36.2
-     - Each switch in two halves of one 4 um finger, one row M1 M3 M2 M4 M4 M2 M3 M1 with shorted dummies at the ends, so all four share one centroid and the halves of each switch mirror each other with their sources inward. One metal 2 track a net. The gate tracks run in the same order above and below the row, both gate and both output tracks span the whole row, and each output rises in two mirrored gaps, so both outputs see the same gate coupling. LO coupling arrays (four 15.95 um units a side) and bias resistors mirrored.
+     - Each switch in two halves of one 10 um finger at l = 0.3, one row M1 M3 M2 M4 M4 M2 M3 M1 with shorted dummies at the ends, so all four share one centroid and the halves of each switch mirror each other with their sources inward. One metal 2 track a net. The o_p track lies 2.1 um farther from the row centre than the o_n track, which shortens its risers over the row and cancels the net differential gate coupling of the outputs. The gate tracks run in the same order above and below the row, both gate and both output tracks span the whole row, and each output rises in two mirrored gaps, so it passes both gate trunks and bias resistors alike. LO coupling arrays (four 15.95 um units a side) and bias resistors mirrored.
      - ``doc/murmix_quad.png``
    * - murmix_bleed
      - 70.8 x 50.5

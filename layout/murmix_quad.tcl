@@ -44,13 +44,15 @@ proc net_label {name layer x y} {
 # drain, gate and source of each switch, and the row of halves
 set nets {M1 {o_p gl_p x_p} M2 {o_n gl_n x_p} M3 {o_n gl_p x_n} M4 {o_p gl_n x_n}}
 set row {M1 M3 M2 M4 M4 M2 M3 M1}
-set yr -12.9
+set yr -9.9
 
-# m2 track heights over the row center
+# m2 track heights over the row center.
+# o_p is raised off the mirror of o_n to shorten its risers over the row, which
+# cancels the net differential gate coupling that the longer o_n risers leave.
 set tracks {
-    body {o_p 1.7 x_p 0.6 x_n -0.6 o_n -1.7}
-    above {gl_p 3.25 gl_n 3.95}
-    below {gl_p -3.25 gl_n -3.95}
+    body {o_p 3.8 x_p 0.6 x_n -0.6 o_n -1.7}
+    above {gl_p 6.25 gl_n 6.95}
+    below {gl_p -6.25 gl_n -6.95}
 }
 proc track {side net} {
     global tracks yr
@@ -58,22 +60,24 @@ proc track {side net} {
 }
 
 set switch [sky130::sky130_fd_pr__nfet_01v8_defaults]
-dict set switch w 4
-dict set switch l 0.15
+dict set switch w 10
+dict set switch l 0.3
 dict set switch nf 1
 set dummy $switch
 dict set dummy viagl 100
 dict set dummy viagr 100
 
-# halves at 1.58 um pitch share their guard rings
+# halves at the generator's 1.73 um pitch share their guard rings
+set pitch 1.73
+set dummy_x [expr {4.5 * $pitch}]
 set span [dict create]
 foreach device $row i {0 1 2 3 4 5 6 7} {
-    set x [expr {($i - 3.5) * 1.58}]
+    set x [expr {($i - 3.5) * $pitch}]
     place sky130_fd_pr__nfet_01v8 [string tolower $device]_$i $x $yr $switch
     lassign [dict get $nets $device] drain gate source
 
     # sources inward, drains outward
-    set inner [expr {$i < 4 ? 0.22 : -0.22}]
+    set inner [expr {$i < 4 ? 0.295 : -0.295}]
     foreach dx [list $inner [expr {-$inner}]] net [list $source $drain] {
         set xs [expr {$x + $dx}]
         via via1 $xs [track body $net]
@@ -83,7 +87,7 @@ foreach device $row i {0 1 2 3 4 5 6 7} {
     # gate contacts at both ends
     foreach side {above below} sign {1 -1} {
         set yg [track $side $gate]
-        rect m1 [expr {$x - 0.18}] [expr {$yr + $sign * 2.16}] [expr {$x + 0.18}] $yg
+        rect m1 [expr {$x - 0.18}] [expr {$yr + $sign * 5.16}] [expr {$x + 0.18}] $yg
         via via1 $x $yg
         dict lappend span [list $side $gate] $x
     }
@@ -91,12 +95,12 @@ foreach device $row i {0 1 2 3 4 5 6 7} {
 
 # dummies on vss plates
 foreach s {-1 1} {
-    set x [expr {$s * 7.11}]
+    set x [expr {$s * $dummy_x}]
     place sky130_fd_pr__nfet_01v8 dummy_[expr {$s + 1}] $x $yr $dummy
-    rect m1 [expr {$x - 0.905}] [expr {$yr - 2.76}] [expr {$x + 0.905}] [expr {$yr + 2.76}]
-    rect m1 [expr {$x - 0.5}] -17.55 [expr {$x + 0.5}] [expr {$yr - 2.5}]
+    rect m1 [expr {$x - 0.98}] [expr {$yr - 5.76}] [expr {$x + 0.98}] [expr {$yr + 5.76}]
+    rect m1 [expr {$x - 0.5}] -17.55 [expr {$x + 0.5}] [expr {$yr - 5.5}]
 }
-net_label vss m1 -7.11 -17.3
+net_label vss m1 -$dummy_x -17.3
 
 # m3 from a body track to the cell edge
 proc riser {net x edge} {
@@ -108,24 +112,24 @@ proc riser {net x edge} {
 }
 
 # sources down
-foreach net {x_p x_n} x {-1.58 1.58} {
+foreach net {x_p x_n} x [list -$pitch $pitch] {
     riser $net $x -17.55
     net_label $net m3 $x -17.3
 }
 
 # each output rises in two mirrored gaps, and its track spans the whole row.
 # one riser picks up more of the gate net on its own side and puts lo on the output.
-foreach net {o_p o_n} x {1.58 3.16} {
+foreach net {o_p o_n} x [list $pitch [expr {2 * $pitch}]] {
     riser $net -$x 18.6
     riser $net $x 18.6
     net_label $net m3 -$x 18.35
-    dict lappend span [list body $net] -5.75 5.75
+    dict lappend span [list body $net] -6.35 6.35
 }
 
 # both gate nets run the whole row on either side
 foreach side {above below} {
-    dict lappend span [list $side gl_p] 5.53
-    dict lappend span [list $side gl_n] -5.53
+    dict lappend span [list $side gl_p] 6.055
+    dict lappend span [list $side gl_n] -6.055
 }
 
 # lo coupling arrays, bias resistors and gate trunks, mirrored
@@ -138,7 +142,7 @@ set bias [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set bias l 9.1
 dict set bias viagl 100
 dict set bias viagr 100
-set yres -1.05
+set yres 4.95
 
 foreach s {-1 1} gl {gl_p gl_n} lo {lo_p lo_n} {
     set xc [expr {$s * 27.63}]
@@ -154,15 +158,15 @@ foreach s {-1 1} gl {gl_p gl_n} lo {lo_p lo_n} {
 
     # trunk to both gate tracks and the resistor
     set xt [expr {$s * 8.82}]
-    rect m3 [expr {$xt - 0.4}] [expr {$yr - 4.15}] [expr {$xt + 0.4}] [expr {$yr + 5.35}]
+    rect m3 [expr {$xt - 0.4}] [expr {$yr - 7.15}] [expr {$xt + 0.4}] [expr {$yr + 8.35}]
     foreach side {above below} {
         via via2 $xt [track $side $gl]
         dict lappend span [list $side $gl] $xt
     }
 
-    set xr [expr {$s * 7.11}]
+    set xr [expr {$s * $dummy_x}]
     place sky130_fd_pr__res_high_po_0p35 rb_$gl $xr $yres $bias
-    set yb [expr {$yr + 5.15}]
+    set yb [expr {$yr + 8.15}]
     rect m1 [expr {$xr - 0.125}] $yb [expr {$xr + 0.125}] [expr {$yres - 6}]
     via via1 $xr $yb
     rect m2 [expr {min($xr, $xt) - 0.3}] [expr {$yb - 0.2}] [expr {max($xr, $xt) + 0.3}] [expr {$yb + 0.2}]
@@ -173,12 +177,12 @@ foreach s {-1 1} gl {gl_p gl_n} lo {lo_p lo_n} {
     via via1 $xr $yv
 
     # resistor ring to the dummy plate
-    set xv [expr {$s * 7.85}]
-    rect m1 [expr {$xv - 0.115}] [expr {$yr + 2.7}] [expr {$xv + 0.115}] $yres
+    set xv [expr {$s * ($dummy_x + 0.74)}]
+    rect m1 [expr {$xv - 0.115}] [expr {$yr + 5.7}] [expr {$xv + 0.115}] $yres
 }
 
 # vb_lo across both resistor tops
-rect m2 -7.41 [expr {$yres + 7.5}] 7.41 [expr {$yres + 7.9}]
+rect m2 [expr {-$dummy_x - 0.3}] [expr {$yres + 7.5}] [expr {$dummy_x + 0.3}] [expr {$yres + 7.9}]
 via via2 0 [expr {$yres + 7.7}]
 rect m3 -0.25 [expr {$yres + 7.5}] 0.25 18.6
 net_label vb_lo m3 0 18.35

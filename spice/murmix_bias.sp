@@ -7,9 +7,10 @@ XMn0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=30 nf=3 ad=5.8 as=5.8 pd=41
 XRn iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 XCn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* pfet reference at the bleeders' length and density
+* pfet reference at the bleeders' length, 5 % wider than their density, so the bleed stays below
+* the quad-current bound at ff_cold with the wider switches
 XMn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 l=2 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=42 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
 XCp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * cascode gate: a cascode replica over a 5:1 divider, so the bleeders keep about 5/6 of what the
@@ -25,9 +26,10 @@ XMg vb_gm vb_gm src vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48
 XRs src vss vss sky130_fd_pr__res_high_po w=0.69 l=4.2
 XCg vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* lo common mode: a switch at its balance density, 0.22 V above the pair's source
+* lo common mode: a switch at its balance density, 0.18 V above the pair's source. lower than
+* the first cut's 0.22 V, so the switches stay out of triode at the lo peak at ss_hot
 XMp2 vb_lo vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMs vb_lo vb_lo drn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XRd drn src vss sky130_fd_pr__res_high_po w=0.69 l=8.2
+XMs vb_lo vb_lo drn vss sky130_fd_pr__nfet_01v8 l=0.3 w=3.1 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XRd drn src vss sky130_fd_pr__res_high_po w=0.69 l=6.2
 XCs vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends murmix_bias

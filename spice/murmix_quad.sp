@@ -15,10 +15,11 @@ XCc_n4 lo_n gl_n sky130_fd_pr__cap_mim_m3_1 w=15.95 l=15.95
 XRb_p vb_lo gl_p vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 XRb_n vb_lo gl_n vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 
-* switches: narrow, so the quad's conductance stays well below the notch branch's
-* at the image; about 0.27 mA each at balance, 34 uA/um
-XM1 o_p gl_p x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM2 o_n gl_n x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM3 o_n gl_p x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM4 o_p gl_n x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* switches: narrow, so the quad's conductance stays well below the notch branch's at the
+* image; at twice the length of the first cut, so their flicker noise at the if is a quarter.
+* about 0.26 mA each at balance, 13 uA/um
+XM1 o_p gl_p x_p vss sky130_fd_pr__nfet_01v8 l=0.3 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM2 o_n gl_n x_p vss sky130_fd_pr__nfet_01v8 l=0.3 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM3 o_n gl_p x_n vss sky130_fd_pr__nfet_01v8 l=0.3 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM4 o_p gl_n x_n vss sky130_fd_pr__nfet_01v8 l=0.3 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 .ends murmix_quad
