@@ -26,8 +26,9 @@ XMg vb_gm vb_gm src vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48
 XRs src vss vss sky130_fd_pr__res_high_po w=0.69 l=4.2
 XCg vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* lo common mode: a switch at its balance density, 0.18 V above the pair's source. lower than
-* the first cut's 0.22 V, so the switches stay out of triode at the lo peak at ss_hot
+* lo common mode: a switch at its balance density over a resistor on the pair's source. the
+* resistor is a quarter shorter than the first cut's, which puts the source nodes about 0.08 V
+* lower, so the switches stay out of triode at the lo peak at ss_hot
 XMp2 vb_lo vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMs vb_lo vb_lo drn vss sky130_fd_pr__nfet_01v8 l=0.3 w=3.1 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 XRd drn src vss sky130_fd_pr__res_high_po w=0.69 l=6.2
