@@ -45,14 +45,16 @@ bandedge: layout
 
 # every bench runs, and the target fails if any of them did
 crossings: layout
-	status=0; for bench in conversion s11 ifband cmkick quadcurrent; do \
+	status=0; for bench in conversion s11 ifband cmkick ifkick quadcurrent; do \
 	  signoff sim $(CROSSINGS) $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high || status=1; \
 	done; exit $$status
 
-# the 300 lo feedthrough samples on the schematic, which the specification names for that row
+# the 300 lo feedthrough samples on the schematic, which the specification names for that row, and
+# 30 extracted ones at ff_cold, where the if stage attenuates the lo least
 mismatch: layout
 	signoff sim $(MAIN) loleak --corner tt --samples 300 --schematic
 	signoff sim $(MAIN) conversion --corner tt --samples 30
+	signoff sim $(MAIN) loleak --corner ff_cold
 
 # lo at -3, 0 and +3 dBm
 lolevel: layout

@@ -5,7 +5,11 @@ from .raw import read_plot
 
 KICK_S = 5e-9
 EARLY_S = (KICK_S + 0.1e-9, KICK_S + 2.1e-9)
-LATE_S = (18e-9, 20e-9)
+# a well-damped loop is far down 3 ns after the kick, where a ringing one is not
+LATE_S = (KICK_S + 3e-9, KICK_S + 5e-9)
+# the quiet lo-on run must repeat over two 5 ns periods of the 200 MHz grid
+REPEAT_S = ((10e-9, 15e-9), (15e-9, 20e-9))
+QUIET_V = 1e-3
 LO_LEVELS = ("0", "0.4472")
 SIZE = "200u"
 
@@ -17,11 +21,30 @@ def differential(path):
     return grid, np.interp(grid, time, np.real(plot["v(if_p)"]) - np.real(plot["v(if_n)"]))
 
 
-def peak(grid, values, window):
-    inside = (grid >= window[0]) & (grid < window[1])
+def window(grid, values, span):
+    inside = (grid >= span[0]) & (grid < span[1])
     if not inside.any():
-        raise BenchError(f"no sample between {window[0] * 1e9:g} and {window[1] * 1e9:g} ns")
-    return float(np.max(np.abs(values[inside])))
+        raise BenchError(f"no sample between {span[0] * 1e9:g} and {span[1] * 1e9:g} ns")
+    return values[inside]
+
+
+def peak(grid, values, span) -> float:
+    return float(np.max(np.abs(window(grid, values, span))))
+
+
+def check_quiet(grid, quiet, lo_on: bool) -> None:
+    """Refuse a run without the kick that is not at rest, since the difference would hide it."""
+    if lo_on:
+        first, second = (window(grid, quiet, span) for span in REPEAT_S)
+        count = min(len(first), len(second))
+        moved = float(np.max(np.abs(first[:count] - second[:count])))
+        what = "does not repeat from one 5 ns period to the next"
+    else:
+        steady = window(grid, quiet, (KICK_S, grid[-1] + 1e-15))
+        moved = float(np.max(steady) - np.min(steady))
+        what = "is not flat"
+    if moved > QUIET_V:
+        raise BenchError(f"the run without the kick {what} ({moved * 1e3:.3g} mV)")
 
 
 def measure(folder):
@@ -32,6 +55,8 @@ def measure(folder):
         kicked_grid, kicked = differential(folder / f"ifkick_{level}_{SIZE}.raw")
         if len(kicked_grid) != len(grid):
             raise BenchError("the two runs end at different times")
+        check_quiet(grid, quiet, float(level) > 0)
+
         # the kick's own response, with the lo's steady ripple taken out
         response = kicked - quiet
         early, late = peak(grid, response, EARLY_S), peak(grid, response, LATE_S)
