@@ -210,3 +210,45 @@ Two recorded runs failed
 ------------------------
 
 ``make ifcap30`` reads 488 MHz at ss_hot with the IF low-pass capacitor 30 % larger, below the 500 MHz row, where the first design read 604 MHz. The load was raised for gain and its capacitor cut to keep 552 MHz as drawn, and the second pole was left as it was. ``make linearity`` at ff_cold was refused by the two-tone reader, because the 200 MHz product moved by 0.149 dB between the periods ending at 70 and 80 ns at -40 dBm. Its cause was not traced, and a longer run was not tried.
+
+Noise with the rejection kept
+=============================
+
+The notes below come from the step that brought the noise estimate back under 12 dB. Unless a note says otherwise, a sized variant was run from a copy of the project with the sizes edited, as ``signoff sim signoff/murmix.toml noise --corner C --schematic``, and the figures are schematic. That bench also prints the gain and image rejection of its own transients at the trimmed code.
+
+The estimate counted the front end twice
+----------------------------------------
+
+The noise bench took twice the front end's noise factor for the image band, and the quad and IF stage at balance. The front end's noise at 1.2 GHz takes the image tone's path, so it falls by the same 21 to 23 dB as the image, and the switches are noisiest at balance. The bench now runs a second .noise of the front end at 1.2 GHz, scaled by the image conversion gain of its own transients, and averages the quad and IF stage over 16 phases of the LO cycle. On the redesigned core (extracted) the estimate fell from 12.08 to 10.52 dB at tt and from 14.13 to 12.28 dB at ss_hot. The image band's term is 0.3 % of the total, and the stage at balance is 1.32 to 1.47 times its mean over the cycle.
+
+Two faults of that first form were then found and fixed. ngspice runs the RF source at the corner's temperature, and a noise figure takes it at 290 K, so the figure read about 0.9 dB low at 85 C and high at -20 C. The reader now scales every part but the source's own by the ratio of the two temperatures. The phases were held by a fixed 45 uA, which is the LO peak only where the bias resistors are 10 kohm (11.4 kohm at ss_hot, where the gates were held at 0.51 V for a 0.435 V peak). The bench now measures the gates' LO peak in its wanted transient and the bias resistors at the corner, and sizes the hold from both. The trial figures below were taken with the first form, and the final figures with the second. On the redesigned core the second form gives 10.66, 10.57, 13.34 and 9.21 dB at tt, ss_cold, ss_hot and ff_cold (the bench of this step run on that design's commit).
+
+Where the noise came from
+-------------------------
+
+On the redesigned core (extracted, first form of the estimate) the shares of the total at ss_hot were: the switches' channel noise 28 %, the RC resistor ahead of the followers 24 %, the switches' flicker noise 13 %, the loads 8 %, the followers 7 %, their sinks 7 % and the front end about 12 %. At tt the switches' flicker noise was 21 % and the RC resistor 19 %. Even with the quad fully switched, the on switch's channel noise reached the output through the end capacitors, which hold the source nodes near 160 ohm differential at 400 MHz. The levers were taken in that order: the noise that does not pass through the gain, the gain's spread, and the RC last.
+
+The gain's spread
+-----------------
+
+Extracted, the redesigned core gave 15.19 dB at tt and 12.37 dB at ss_hot. At ss_hot with the supply at 1.8 V it gave 13.37 dB, and at 27 C 13.42 dB. The transconductor alone (core_gm) loses 0.74 dB from tt to ss_hot. So about 1 dB of the 2.8 dB was the switches' headroom at the LO peak and the rest temperature and process. The operating point with the quad held at the LO peak (``make headroom``) showed why: at ss_hot the on switch kept only 48 mV beyond saturation, with 0.53 V dropped across its load. The IF nodes' DC drop at ss_hot was given a budget of 0.47 V, and every lever for the hot corner was judged on the switches' margin at the LO peak.
+
+Trials
+------
+
+Each trial is given as gain, then noise, at tt and at ss_hot, against 17.06 and 9.15 dB at tt and 14.16 and 10.82 dB at ss_hot for the redesigned core.
+
+- Switches of 16 um at l = 0.3, the same ratio at twice the length: 18.63 and 8.45 dB at tt, 14.56 and 10.64 dB at ss_hot, with 0.3 to 0.45 dB less rejection. The flicker noise fell to a quarter, and the gain rose at tt, so the worst sample's LO line over 30 samples rose from 36.6 to 37.8 dB. Kept.
+- With those switches, the load 8 % lower (about 800 ohm): 18.15 and 8.57 dB at tt, 14.75 and 10.54 dB at ss_hot.
+- The LO common mode 0.05 and 0.1 V lower on top of that: ss_hot gained 0.21 and 0.47 dB of gain and 0.10 and 0.21 dB of noise. The pair then keeps 0.13 V beyond saturation at ss_hot at balance. Kept at about 0.08 V.
+- 10 % more bleed: 0.30 dB of gain and 0.11 dB of noise at ss_hot, but it breaks the quad-current row at ff_cold. Not kept.
+- A capacitive divider at the switches' gates, to 0.75 of the LO swing: 0.72 dB of gain and 0.25 dB of noise at ss_hot before the IF stage below, and nothing once the IF stage was changed. Not kept.
+- The RC ahead of the followers at half its resistance and twice its capacitance: 0.63 dB less noise at ss_hot, but an IF bandwidth of 497 MHz there. The load capacitor removed brought it to 544 MHz. A third of the resistance with three times the capacitance read 489 MHz.
+- A capacitor of 85 fF from each follower's output back to its load node, in place of the load capacitor: the followers bootstrap the load node, and the two poles turn complex. The bandwidth rose to 549 MHz and the gain at ss_hot by 0.8 dB, but the 30 % larger capacitor read 463 MHz.
+- With the RC's capacitor at 72 fF, the bandwidth at ss_hot was 663 MHz (572 MHz with the capacitor 30 % larger). That margin bought the load back down to about 750 ohm: 17.91 and 8.39 dB at tt, 15.84 and 9.76 dB at ss_hot, 707 MHz, and 38.4 dB for the worst LO sample. Kept.
+
+Extracted with the 16 um switches and the second form of the estimate, the noise was 9.70, 9.07, 12.14 and 7.83 dB at tt, ss_cold, ss_hot and ff_cold, so ss_hot still missed by 0.14 dB. Three more levers were weighed at ss_hot (second form, schematic, against 10.67 dB): the RC at a third of the first cut's resistance gave 0.23 dB, followers twice as wide 0.08 dB with 0.26 dB less gain, and switches of 20 um at l = 0.3 a further 0.46 dB and 0.88 dB of gain, for 0.18 dB less rejection at ss_hot and 0.25 dB at ss_cold. The rejection keeps 20 dB at every corner with the wider switches, so the trade stops there. The RC and the wider switches were kept, and the followers left as they were.
+
+The wider switches took more of the pair's RF current at ff_cold, where the quad's DC current fell to 1.51 times its RF peak against the row's 1.5. The pfet reference was widened by 5 %, so the bleed is about 0.62 mA a side, and the ratio is 1.58.
+
+The noise estimate now reads 9.00, 8.38, 11.30 and 7.29 dB at tt, ss_cold, ss_hot and ff_cold, extracted (``signoff sim signoff/murmix.toml noise --corner C``). The gain is 17.21, 17.40, 15.15 and 18.23 dB, so the spread between tt and ss_hot is 2.06 dB against the 1.4 dB target. What is left of it is the transconductor's own loss at 85 C and the switches' conductance at ss, which no sizing here moved.
