@@ -19,9 +19,9 @@ Block diagram
                    murmix_gm ◄── rf_p, rf_n (Lg off core)
                         └── ls ─[Ls off core]─ lf: long sinks, MIM between the feet
 
-   murmix_bias: iref ──► vbn, vbp, vb_gm, vb_lo
+   murmix_bias: iref ──► vbn, vbp, vbc, vb_gm, vb_lo
 
-The transconductor, quad, bleeders and notch are drawn (``make layout``). The IF stage and the bias are schematic in every figure below.
+The IF stage bootstraps each load node from its follower's output through a MIM capacitor, which gives the IF low-pass complex poles and a wider band for the same attenuation at the LO. The transconductor, quad, bleeders and notch are drawn (``make layout``). The IF stage and the bias are schematic in every figure below.
 
 Ports
 -----
@@ -106,13 +106,13 @@ On silicon the same choice is made by measuring the IF output with an equal tone
      - 1252.3
    * - ss_cold (1.62 V, -20 C)
      - 2
-     - 1225.3
+     - 1225.4
    * - ss_hot (1.62 V, 85 C)
      - 2
-     - 1223.7
+     - 1223.6
    * - ff_cold (1.98 V, -20 C)
      - 5
-     - 1251.2
+     - 1251.1
 
 Characteristics
 ---------------
@@ -136,97 +136,138 @@ Minimum, typical and maximum are taken over the four corners tt, ss_cold, ss_hot
      - Source
    * - Conversion gain
      - 2.0 GHz to 400 MHz
-     - 12.4
-     - 15.2
-     - 16.9
+     - 15.1
+     - 17.2
+     - 18.2
      - dB
      - extracted
    * - Image rejection
      - equal tones at 2.0 and 1.2 GHz
-     - 20.9
+     - 21.0
      - 22.8
      - 22.8
      - dB
      - extracted
    * - Image rejection over the IF band
      - IF 300 to 500 MHz, worst point
-     - 18.0
-     - 19.4
-     - 19.4
+     - 17.7
+     - 19.5
+     - 19.5
      - dB
      - model
+   * - Image rejection at the band edges
+     - IF 300 and 500 MHz, worst of the two
+     - 18.1
+     - 19.3
+     - 19.3
+     - dB
+     - extracted, ``make bandedge``
    * - Spur margin
      - 400 MHz line above every other 200 MHz grid line to 2.0 GHz
-     - 55.2
-     - 57.6
-     - 58.3
+     - 54.5
+     - 61.8
+     - 61.8
      - dB
      - extracted
    * - IF -3 dB bandwidth
      - 200 fF a pin, ss_hot only
-     - 552
+     - 725
      -
      -
      - MHz
      - extracted
    * - S11
      - worst over 1.9 to 2.1 GHz
-     - -16.7
-     - -15.1
-     - -12.8
+     - -16.4
+     - -14.5
+     - -13.2
      - dB
      - extracted
    * - LO line below the IF line
      - tt, 30 mismatch samples
-     - 32.2
-     - 45.5 (mean)
-     - 53.1
+     - 34.8
+     - 50.1 (mean)
+     - 83.6
      - dB
      - extracted
    * - DC offset at the IF output
      - tt, 30 mismatch samples, magnitude
-     - 
-     - 7.1 (mean)
-     - 16.3
+     -
+     - 4.0 (mean)
+     - 10.4
      - mV
      - extracted
    * - Power
      - supply and reference, LO source excluded
-     - 5.76
+     - 5.78
      - 6.58
-     - 7.34
+     - 7.33
      - mW
      - extracted
    * - SSB noise figure
-     - an estimate from .noise, 3 dB added for the image band
-     - 11.5
-     - 12.1
-     - 14.1
+     - an estimate from .noise, source at 290 K
+     - 7.3
+     - 9.0
+     - 11.3
      - dB
      - extracted
    * - Input third-order intercept
-     - tt, tones at 2.0 and 2.2 GHz, 200 MHz product
-     -
-     - -9.5
+     - tones at 2.0 and 2.2 GHz, 200 MHz product, tt and ff_cold
+     - -9.9
+     - -9.7
      -
      - dBm
      - extracted, ``make linearity``
    * - Input 1 dB compression
-     - tt, 2.0 GHz
-     -
-     - -18.0
+     - 2.0 GHz, tt and ff_cold
+     - -19.0
+     - -18.6
      -
      - dBm
      - extracted, ``make linearity``
    * - Common-mode kick decay
      - 0.1 V under both RF legs, LO off and on
-     - 41.4
-     - 44.7
-     - 47.3
+     - 41.5
+     - 45.7
+     - 48.5
+     - dB
+     - extracted
+   * - IF kick decay
+     - 20 fC into the quad's outputs, 3 to 5 ns after against the first 2 ns
+     - 51.0
+     - 59.5
+     - 62.6
      - dB
      - extracted
 
-The power row of the specification is judged at tt. The minimum and maximum power come from the same conversion runs at the other corners. The minimum of image rejection over the IF band is at ss_cold, 18.0 dB in the model; the transistor run at the band edges (``make bandedge``) reads 17.8 dB there. The LO line and DC offset rows' mean and maximum are those of the first design and were not rewritten; the redesign's worst LO figure over 30 samples is 32.2 dB.
+The power row of the specification is judged at tt. The minimum and maximum power come from the same conversion runs at the other corners. The minimum of image rejection over the IF band is at ss_cold, 17.7 dB in the model, and the transistor run at the band edges reads 18.1 dB there.
+
+The noise estimate takes the front end's noise at 2.0 GHz once and its noise at 1.2 GHz through the image conversion gain, and averages the quad and IF stage over 16 phases of the LO cycle. The former estimate, with the front end doubled and the quad at balance, reads 9.2 to 13.2 dB and bounds it from above.
+
+.. list-table:: Gain across the IF band, at the trimmed code (extracted, ``make bandedge``; 400 MHz from the conversion bench)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - IF 300 MHz (dB)
+     - IF 400 MHz (dB)
+     - IF 500 MHz (dB)
+   * - tt
+     - 18.6
+     - 17.2
+     - 15.5
+   * - ss_cold
+     - 19.1
+     - 17.4
+     - 15.6
+   * - ss_hot
+     - 17.0
+     - 15.1
+     - 13.2
+   * - ff_cold
+     - 19.2
+     - 18.2
+     - 16.7
 
 Model
 -----
@@ -250,27 +291,27 @@ The LO phase is taken from the LO emf and its slope, so the model expects a 0 dB
      - Extracted
      - Command
    * - Conversion gain at tt
-     - 18.46 dB
-     - 18.54 dB
+     - 16.90 dB
+     - 17.21 dB
      - ``signoff run signoff/murmix.toml`` (row model_agreement)
    * - Conversion gain, worst corner (ss_hot)
-     - 17.29 dB
-     - 17.36 dB
+     - 14.99 dB
+     - 15.15 dB
      - ``make modelrecords``
    * - Image rejection, every code at every corner
-     - within 0.81 dB
+     - within 0.78 dB
      -
      - ``make modelrecords``, ``make codesweep``
    * - Input third-order intercept at tt
-     - -10.8 dBm
-     - -10.7 dBm
+     - -9.7 dBm
+     - -9.7 dBm
      - ``make modelrecords``, ``make linearity``
    * - Input 1 dB compression at tt
-     - -21.5 dBm
-     - -20.2 dBm
+     - -19.9 dBm
+     - -18.6 dBm
      - ``make modelrecords``, ``make linearity``
 
-The compression point is read by linear interpolation between -30 and -20 dBm in both, where the model's gain is 1.17 dB down at -20 dBm and the transistors' 1.02 dB. The limit is the tt record's at every corner, so the model's intercept at the other corners is not taken from a transistor run.
+The compression point is read by linear interpolation between the two levels around it in both. The model's best code differs from the transistors' at ff_cold only, by one code and 0.09 dB of rejection. The limit is the tt record's at every corner, so the model's intercept at the other corners is not taken from a transistor run.
 
 Plots
 -----

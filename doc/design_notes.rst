@@ -252,3 +252,15 @@ Extracted with the 16 um switches and the second form of the estimate, the noise
 The wider switches took more of the pair's RF current at ff_cold, where the quad's DC current fell to 1.51 times its RF peak against the row's 1.5. The pfet reference was widened by 5 %, so the bleed is about 0.62 mA a side, and the ratio is 1.58.
 
 The noise estimate now reads 9.00, 8.38, 11.30 and 7.29 dB at tt, ss_cold, ss_hot and ff_cold, extracted (``signoff sim signoff/murmix.toml noise --corner C``). The gain is 17.21, 17.40, 15.15 and 18.23 dB, so the spread between tt and ss_hot is 2.06 dB against the 1.4 dB target. What is left of it is the transconductor's own loss at 85 C and the switches' conductance at ss, which no sizing here moved.
+
+The new bleed moved the LO feedthrough and the IF figures by little: over 30 samples at tt the worst LO line is 34.8 dB, and the IF bandwidth at ss_hot 725 MHz (``signoff sim signoff/murmix.toml loleak --corner tt`` and ``ifband --corner ss_hot``).
+
+Two-tone run at ff_cold
+-----------------------
+
+On the redesigned core the two-tone reader refused the ff_cold run, because the 200 MHz product moved by 0.149 dB between the periods ending at 70 and 80 ns at -40 dBm. On this core the same run settles (0.010 dB) and gives an intercept of -9.9 dBm (``make linearity``). The cause of the earlier drift was not traced, and no longer run was tried on the old core.
+
+IF stage review
+---------------
+
+An independent review of the bootstrapped IF stage (design review, I1 to I3) showed that the first if_stability row would have passed a loop ringing with a Q of 15 and a steady oscillation present in both runs. The late window was moved to 3 to 5 ns after the kick, the runs without the kick are now checked at rest, and the reader got its tests.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut. T1 to T7 came from a review of the image-rejection redesign and are covered on the redesigned core. The figures of R1 to D3 are those of the first design. S1 to S5, from the review of the start-up search, wait for the search's parts.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut. T1 to T7 came from a review of the image-rejection redesign, and their figures are those of that design. N1 to N5 came from a review of the noise repair, and I1 to I3 from an independent review of the IF stage that the noise repair changed, worked on the schematic. Their figures are those of the current design. The figures of R1 to D3 are those of the first design. S1 to S5, from the review of the start-up search, wait for the search's parts.
 
 Unless a line says otherwise, figures below come from the four core blocks extracted (capacitance only) with the IF stage and bias as schematic, made by the command named beside them. The records they cite are in the records document.
 
@@ -119,3 +119,43 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - minor
      - The gate and degeneration coils were swept on the drawn core and kept at 13.5 and 0.8 nH, which hold image rejection above 20 dB at ss_cold.
      - Row s11 at every corner: at most -12.8 dB at the trimmed code; over all codes -8.8 dB at worst (ff_cold, code 0), so the -10 dB target is missed there.
+   * - N1
+     - The noise estimate doubles the front end for the image band, although the front end's noise at 1.2 GHz falls with the image, and takes the switches at balance, where they are noisiest.
+     - serious
+     - A second .noise of the front end at 1.2 GHz, carried by the image conversion gain of the bench's own transient, and the quad and IF stage averaged over 16 LO phases, each held by current into the switches' bias resistors sized from the gates' measured LO peak. The former figure is printed as a bound. The source is taken at 290 K.
+     - Row noise_figure (bench noise) at every corner: 9.00, 8.38, 11.30 and 7.29 dB at tt, ss_cold, ss_hot and ff_cold, with the bound at 10.86, 10.38, 13.16 and 9.23 dB. tests/test_noise.py: a record of known answer for every term, a phase missing and garbled or truncated records, which must fail.
+   * - N2
+     - Gain at tt is bounded by IIP3 and gain at ss_hot by the noise row, so no lever that lifts every corner alike meets both.
+     - serious
+     - The spread between tt and ss_hot was budgeted first (1 dB of headroom at the LO peak, the rest temperature and process), the levers that do not pass through the gain came before those that do, and rejection was traded only along a measured slope at ss_hot (0.46 dB of noise for 0.18 to 0.25 dB of rejection with 20 um switches).
+     - Conversion and noise at the four corners after each trial, in the design notes. Gain 15.15 to 18.23 dB, spread 2.06 dB (the 1.4 dB target is missed and listed), image rejection at least 20.98 dB. ``make linearity``: IIP3 -9.65 dBm at tt.
+   * - N3
+     - A bleed that falls with temperature costs headroom at ss_hot and the quad-current margin at ff_cold.
+     - serious
+     - No temperature-dependent bleed. The IF drop at ss_hot is budgeted at 0.47 V, and the hot-corner levers lower it (load of about 750 ohm) or lower the source nodes (LO common mode about 0.08 V lower). The bleed was cut by 5 % for the quad-current row.
+     - ``make headroom``: the on switch keeps 0.106 V beyond saturation at the LO peak at ss_hot and 0.220 V at ss_cold, with 0.460 V of IF drop at ss_hot. ``make lolevel``: at ss_cold the gain falls 1.3 dB from 0 to +3 dBm. Row quad_current: at least 1.58 (ff_cold).
+   * - N4
+     - The resistor ahead of the followers holds the LO line's attenuation and the IF bandwidth, so cutting it alone loses both.
+     - serious
+     - The resistor was cut to a third only once each follower bootstraps its load node through a MIM capacitor in place of the load capacitor, which gives the IF low-pass complex poles and widens the band.
+     - Row if_bandwidth: 725 MHz at ss_hot. ``make ifcap30``: 654 MHz. Row lo_feedthrough: 34.8 dB at worst over 30 samples. ``make mismatch``: 37.1 dB at worst over 300 samples on the schematic, and 34.0 dB over 30 samples at ff_cold. Row if_stability for the new loop (see I1).
+   * - N5
+     - The search's detector, planned for residuals from 15 mV, cannot rank the codes of a core whose residual at the trimmed code is 8 to 21 mV.
+     - serious
+     - Each design step states the IF residual at the best and worst code at every corner for an image at -25 dBm of equivalent source level, and the detector is to cover 6 to 60 mV.
+     - ``make codesweep`` (residual_best_mv, residual_worst_mv): 13.2 and 22.2 mV at tt, 16.6 and 28.3 at ss_cold, 12.2 and 19.9 at ss_hot, 15.3 and 32.8 at ff_cold. The detector's readings at every corner belong to the search step.
+   * - I1
+     - The first if_stability row judged 13 to 15 ns after the kick and did not check that the runs without the kick were at rest, so a loop ringing with a Q of 15 at 1 GHz read 23.7 dB and passed, and so did a steady oscillation present in both runs.
+     - minor
+     - The late window is 3 to 5 ns after the kick, and the reader refuses a run without the kick that is not flat (LO off) or does not repeat over 5 ns (LO on).
+     - tests/test_ifkick.py: a decay of known answer in both orders, a ringing record that reads below 10 dB, an oscillating and a drifting quiet run, and truncated or missing records, which must fail. Row if_stability: 51.0 to 62.6 dB at the four corners, 52.2 to 60.3 dB at the crossings. The review found the loop gain of the bootstrap at most 0.26 in magnitude at every corner and crossing, differential and common mode (schematic, by double injection), which the project's benches do not measure.
+   * - I2
+     - measure/ifkick.py had no tests.
+     - minor
+     - Tests added.
+     - tests/test_ifkick.py.
+   * - I3
+     - The new IF stage attenuates the LO 1.6 to 2.3 dB less than the former one (6.6 dB against 8.2 dB between 400 MHz and 1.6 GHz at tt, 3.6 dB against 5.9 dB at ff_cold, AC at balance on the schematic), against the plan's 8 dB of IF selectivity.
+     - minor
+     - None in the circuit. The wider switches and the higher gain more than make up for it in the LO feedthrough figure.
+     - Row lo_feedthrough: 34.8 dB at worst at tt. ``make mismatch``: 34.0 dB at worst over 30 samples at ff_cold, a corner that the row does not judge.

@@ -25,29 +25,30 @@ Figures from `signoff run signoff/murmix.toml` (extracted: the four core blocks 
 
 | Figure | Limit | Extracted, tt | Extracted, worst corner | Bench |
 |---|---|---|---|---|
-| Conversion gain | at least 6 dB | 15.2 dB | 12.4 dB at ss_hot | conversion |
-| Image rejection | at least 10 dB (13 dB stretch) | 22.8 dB | 20.9 dB at ss_cold | conversion |
-| Image rejection at IF 300 and 500 MHz | | 19.2 dB | 17.8 dB at ss_cold | bandedge, `make bandedge` |
-| Spur margin of the 400 MHz line | at least 20 dB | 57.6 dB | 55.2 dB at ss_cold | conversion |
+| Conversion gain | at least 6 dB | 17.2 dB | 15.1 dB at ss_hot | conversion |
+| Image rejection | at least 10 dB (13 dB stretch) | 22.8 dB | 21.0 dB at ss_cold | conversion |
+| Image rejection at IF 300 and 500 MHz | | 19.3 dB | 18.1 dB at ss_cold | bandedge, `make bandedge` |
+| Spur margin of the 400 MHz line | at least 20 dB | 61.8 dB | 54.5 dB at ss_cold | conversion |
 | Power, tt only | at most 13 mW | 6.58 mW | | conversion |
-| Worst S11, 1.9 to 2.1 GHz, trimmed code | at most -7 dB | -15.1 dB | -12.8 dB at ff_cold | s11 |
-| IF -3 dB bandwidth, judged at ss_hot | at least 500 MHz | | 552 MHz at ss_hot | ifband |
-| LO line below IF, tt, worst mismatch sample | at least 30 dB | 32.2 dB (30 samples) | 35.6 dB on the schematic (300 samples, `make mismatch`) | loleak |
-| SSB noise figure, an estimate from .noise | at most 12 dB (stretch) | 12.1 dB (missed) | 14.1 dB at ss_hot | noise |
-| Common-mode kick decay (own row) | at least 20 dB | 44.7 dB | 41.4 dB at ff_cold | cmkick |
-| Quad DC current over RF peak (own row) | at least 1.5 | 1.86 | 1.59 at ff_cold | quadcurrent |
+| Worst S11, 1.9 to 2.1 GHz, trimmed code | at most -7 dB | -14.5 dB | -13.2 dB at ff_cold | s11 |
+| IF -3 dB bandwidth, judged at ss_hot | at least 500 MHz | | 725 MHz at ss_hot | ifband |
+| LO line below IF, tt, worst mismatch sample | at least 30 dB | 34.8 dB (30 samples) | 37.1 dB on the schematic (300 samples, `make mismatch`) | loleak |
+| SSB noise figure, an estimate from .noise | at most 12 dB (stretch) | 9.0 dB | 11.3 dB at ss_hot | noise |
+| Common-mode kick decay (own row) | at least 20 dB | 45.7 dB | 41.5 dB at ff_cold | cmkick |
+| IF kick decay, the followers' bootstrap loop (own row) | at least 20 dB | 59.5 dB | 51.0 dB at ss_hot | ifkick |
+| Quad DC current over RF peak (own row) | at least 1.5 | 1.85 | 1.58 at ff_cold | quadcurrent |
 | Trimmed code (own row) | 1 to 6 | 3 | 2 at the slow corners, 5 at ff_cold | s11 |
-| Model gain against transistors, tt | within 1 dB | 0.19 dB | | model |
-| Input third-order intercept, tt | | -9.5 dBm | | twotone, `make linearity` |
-| Input 1 dB compression | | -18.0 dBm | -18.4 dBm at ff_cold | compression, `make linearity` |
+| Model gain against transistors, tt | within 1 dB | 0.31 dB | | model |
+| Input third-order intercept | | -9.7 dBm | -9.9 dBm at ff_cold | twotone, `make linearity` |
+| Input 1 dB compression | | -18.6 dBm | -19.0 dBm at ff_cold | compression, `make linearity` |
 
-Image rejection rose from 14.9 dB to 20.9 dB at the worst corner over the first design, with 8 um switches, cascoded 0.65 mA bleeders and a 4 nH notch with its capacitors doubled. The price is gain and noise: with a notch coil of Q 8 the branch's loss at RF takes part of the pair's current whenever the quad's conductance is lowered, so gain fell by about 3 to 5 dB and the noise estimate rose above its 12 dB stretch row. The design notes give the attempts and the analysis, and doc/records.rst the targets table of the redesign.
+The noise estimate takes the front end's noise at 2.0 GHz once and at 1.2 GHz through the image conversion gain, averages the quad and IF stage over 16 phases of the LO cycle, and takes the source at 290 K. The design keeps the image-rejection redesign's notch and brings the noise back under the 12 dB stretch row at every corner: switches of 20 um at l = 0.3 for less flicker noise and more gain, the LO common mode about 0.08 V lower for headroom at the LO peak, and an IF load of about 750 ohm whose load node is bootstrapped from its follower, so that the resistor ahead of the followers could fall to a third with the IF band widened. The targets of this step and of the two designs before it are compared in doc/records.rst, with the trials in the design notes. The gain spread between tt and ss_hot (2.1 dB against a 1.4 dB target) and S11 at code 0 at ff_cold (-9.4 dB against -10 dB) are the targets still missed.
 
-The real-number model (model/murmix.sv) takes its parameters from block runs at the corner it is run at. Against the extracted transistors it gives the image rejection of every code within 0.57 dB at every corner, and the same best code (`make modelrecords` beside `make codesweep`).
+The real-number model (model/murmix.sv) takes its parameters from block runs at the corner it is run at. Against the extracted transistors it gives the image rejection of every code within 0.78 dB at every corner, and the same best code at three corners; at ff_cold it picks the next code, 0.09 dB lower (`make modelrecords` beside `make codesweep`).
 
 The drawn core, `signoff run signoff/murmix_core.toml`, ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match on all four blocks, and their own rows met at every corner.
 
-`signoff run signoff/murmix.toml` ends SIGNOFF OPEN, because signoff/pending holds the rows of the start-up search and its logic, which are not built yet, and one listed miss: the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (17.9 dB at worst with the slip). Every other row and fault passes. The slip is caught by trim_range, by the model's notch table (model_notch_bottom) and by the drawn notch's notch_bottom.
+`signoff run signoff/murmix.toml` ends SIGNOFF OPEN, because signoff/pending holds the rows of the start-up search and its logic, which are not built yet, and one listed miss: the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (18.0 dB at worst with the slip). Every other row and fault passes. The slip is caught by trim_range, by the model's notch table (model_notch_bottom) and by the drawn notch's notch_bottom.
 
 ## Set-up and use
 
@@ -58,7 +59,7 @@ make sim     # draws the core, then the conversion bench at tt: gain_db, image_r
 make test    # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the pinned Python packages of requirements.txt first. `.ci/run` also installs the system packages that the tests call (make, patch and iverilog) and then runs `make test`.
+Both install the pinned Python packages of requirements.txt first. `.ci/run` also installs the system packages that the tests call (make, patch and iverilog), runs `make test`, and prints signoff/pending at its end, which lists every open item: the parts not built yet, the listed miss, and the targets beyond the specification that are missed.
 
 `signoff` is the project's sign-off command and a tool that Murmix needs. It runs the benches at every corner of the specification and judges the figures. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending. `signoff/murmix.toml` holds every row of the specification on the whole circuit, and `signoff/murmix_core.toml` judges the drawn blocks: DRC, LVS, extraction and one row on each block alone.
 
