@@ -107,6 +107,9 @@ def record(ngspice, monkeypatch):
     front(folder / "front_1200.raw", 1.2e9, 2e-9, 1e-9, 8.0)
     for phase, switch in enumerate(SWITCH):
         stage(folder / f"stage_{phase}.raw", switch)
+    # the bench's echo of the lo peak and bias resistance that set the phases' hold
+    with open(folder / "run.log", "a") as log:
+        log.write("gate_peak = 0.427\nbias_ohm = 11375\n")
     monkeypatch.setenv("SIGNOFF_TEMP", str(CELSIUS))
     return folder
 
@@ -139,6 +142,7 @@ def test_known_record(record):
     assert result["switch_share"] == pytest.approx(2.0 * heat / ssb, rel=2e-3)
     assert result["switch_flicker_share"] == pytest.approx(FLICKER * 2.0 * heat / ssb, rel=2e-3)
     assert result["stage_balance_over_mean"] == pytest.approx(5.0 / 3.0, rel=1e-9)
+    assert result["gate_peak_v"] == pytest.approx(0.427)
 
 
 def test_balance_phases_differ_from_the_mean():
@@ -198,4 +202,22 @@ def test_stage_without_switches_fails(record):
 def test_unknown_temperature_fails(record, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(BenchError, match="SIGNOFF_TEMP"):
+        noise.measure(record)
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("gate_peak = 0.427\n", "no gate_peak"),
+    ("bias_ohm = 11375\n", "no bias_ohm"),
+])
+def test_missing_hold_fails(record, line, reason):
+    log = record / "run.log"
+    log.write_text(log.read_text().replace(line, ""))
+    with pytest.raises(BenchError, match=reason):
+        noise.measure(record)
+
+
+def test_unset_hold_fails(record):
+    log = record / "run.log"
+    log.write_text(log.read_text().replace("bias_ohm = 11375", "bias_ohm = 0"))
+    with pytest.raises(BenchError, match="bias_ohm = 0.0"):
         noise.measure(record)
