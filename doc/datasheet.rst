@@ -291,7 +291,7 @@ The LO phase is taken from the LO emf and its slope, so the model expects a 0 dB
      - Extracted
      - Command
    * - Conversion gain at tt
-     - 16.90 dB
+     - 16.98 dB
      - 17.21 dB
      - ``signoff run signoff/murmix.toml`` (row model_agreement)
    * - Conversion gain, worst corner (ss_hot)

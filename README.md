@@ -38,7 +38,7 @@ Figures from `signoff run signoff/murmix.toml` (extracted: the four core blocks 
 | IF kick decay, the followers' bootstrap loop (own row) | at least 20 dB | 59.5 dB | 51.0 dB at ss_hot | ifkick |
 | Quad DC current over RF peak (own row) | at least 1.5 | 1.85 | 1.58 at ff_cold | quadcurrent |
 | Trimmed code (own row) | 1 to 6 | 3 | 2 at the slow corners, 5 at ff_cold | s11 |
-| Model gain against transistors, tt | within 1 dB | 0.31 dB | | model |
+| Model gain against transistors, tt | within 1 dB | 0.24 dB | | model |
 | Input third-order intercept | | -9.7 dBm | -9.9 dBm at ff_cold | twotone, `make linearity` |
 | Input 1 dB compression | | -18.6 dBm | -19.0 dBm at ff_cold | compression, `make linearity` |
 
