@@ -260,6 +260,11 @@ Two-tone run at ff_cold
 
 On the redesigned core the two-tone reader refused the ff_cold run, because the 200 MHz product moved by 0.149 dB between the periods ending at 70 and 80 ns at -40 dBm. On this core the same run settles (0.010 dB) and gives an intercept of -9.9 dBm (``make linearity``). The cause of the earlier drift was not traced, and no longer run was tried on the old core.
 
+CI time
+-------
+
+With the noise bench's 16 phases, its second front-end run and the IF stability bench, ``.ci/run`` on a clean clone with an empty HOME took 16.3 minutes of wall time and 108 minutes of CPU on 8 cores. It was not run on 2 cores; from the CPU time it would take about 55 minutes there. ``make sim`` on a fresh clone took 1.8 minutes.
+
 IF stage review
 ---------------
 
