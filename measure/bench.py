@@ -68,6 +68,18 @@ def log_tables(folder: Path, name: str = "run.log") -> dict:
     return read_tables(log.read_text(errors="replace"), str(log))
 
 
+def window(grid: np.ndarray, values: np.ndarray, span: tuple[float, float]) -> np.ndarray:
+    """The samples of a record on a time grid that fall inside span."""
+    inside = (grid >= span[0]) & (grid < span[1])
+    if not inside.any():
+        raise BenchError(f"no sample between {span[0] * 1e9:g} and {span[1] * 1e9:g} ns")
+    return values[inside]
+
+
+def peak(grid: np.ndarray, values: np.ndarray, span: tuple[float, float]) -> float:
+    return float(np.max(np.abs(window(grid, values, span))))
+
+
 def figures(values: dict) -> None:
     for name, value in values.items():
         if not np.isfinite(value):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .bench import BenchError, main
+from .bench import BenchError, main, peak
 from .raw import read_plot
 
 KICK_S = 5e-9
@@ -16,13 +16,6 @@ def common_mode(path):
     sources = (np.real(plot["v(ls_p)"]) + np.real(plot["v(ls_n)"])) / 2
     drains = (np.real(plot["v(xdut.x_p)"]) + np.real(plot["v(xdut.x_n)"])) / 2
     return grid, np.interp(grid, time, sources), np.interp(grid, time, drains)
-
-
-def peak(grid, values, window):
-    inside = (grid >= window[0]) & (grid < window[1])
-    if not inside.any():
-        raise BenchError(f"no sample between {window[0] * 1e9:g} and {window[1] * 1e9:g} ns")
-    return float(np.max(np.abs(values[inside])))
 
 
 def measure(folder):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .bench import BenchError, main
+from .bench import BenchError, main, peak, window
 from .raw import read_plot
 
 KICK_S = 5e-9
@@ -19,17 +19,6 @@ def differential(path):
     time = plot.scale.real
     grid = np.arange(0, time[-1], 1e-12)
     return grid, np.interp(grid, time, np.real(plot["v(if_p)"]) - np.real(plot["v(if_n)"]))
-
-
-def window(grid, values, span):
-    inside = (grid >= span[0]) & (grid < span[1])
-    if not inside.any():
-        raise BenchError(f"no sample between {span[0] * 1e9:g} and {span[1] * 1e9:g} ns")
-    return values[inside]
-
-
-def peak(grid, values, span) -> float:
-    return float(np.max(np.abs(window(grid, values, span))))
 
 
 def check_quiet(grid, quiet, lo_on: bool) -> None:
