@@ -65,10 +65,9 @@ def measure(folder):
     wanted = ToneRun(tables, "2000", 2.0e9)
     image = ToneRun(tables, "1200", 1.2e9)
     image_ratio = 10 ** ((image.gain_db - wanted.gain_db) / 10)
-    reference = 10 ** (wanted.gain_db / 10) * BOLTZMANN * kelvin * SOURCE_OHM
-
     # ngspice runs the source at the corner's temperature. a noise figure takes it at 290 K, so
-    # every other part is scaled by the ratio of the two.
+    # the stage is referred to a 290 K source and the front's excess is scaled by the ratio.
+    reference = 10 ** (wanted.gain_db / 10) * BOLTZMANN * STANDARD_KELVIN * SOURCE_OHM
     heat = kelvin / STANDARD_KELVIN
     front = 1 + (front_factor(read_plot(folder / "front_2000.raw")) - 1) * heat
     front_image = 1 + (front_factor(read_plot(folder / "front_1200.raw")) - 1) * heat
@@ -80,8 +79,8 @@ def measure(folder):
         if not path.is_file():
             raise BenchError(f"{path} is missing, so the lo cycle is not covered")
         phases.append(stage_parts(read_plot(path)))
-    stage, switch, flicker = (np.mean(column) / reference * heat for column in zip(*phases))
-    balance = np.mean([phases[phase][0] for phase in BALANCE]) / reference * heat
+    stage, switch, flicker = (np.mean(column) / reference for column in zip(*phases))
+    balance = np.mean([phases[phase][0] for phase in BALANCE]) / reference
 
     ssb = front + front_image * image_ratio + stage
     bound = 2 * front + balance
