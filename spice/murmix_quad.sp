@@ -16,7 +16,8 @@ XRb_p vb_lo gl_p vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 XRb_n vb_lo gl_n vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 
 * switches: narrow, so the quad's conductance stays well below the notch branch's at the
-* image; at twice the length of the first cut, so their flicker noise at the if is a quarter.
+* image; at twice the first cut's length and five times its gate area, which cuts their flicker
+* noise at the if.
 * about 0.26 mA each at balance, 13 uA/um
 XM1 o_p gl_p x_p vss sky130_fd_pr__nfet_01v8 l=0.3 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM2 o_n gl_n x_p vss sky130_fd_pr__nfet_01v8 l=0.3 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
