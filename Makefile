@@ -5,7 +5,7 @@ PYTHON := python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/murmix_*.tcl))
 
-.PHONY: all sim test deps pytest layout signoff records codesweep bandedge crossings mismatch lolevel lowave headroom ifcap30 share linearity modelrecords s11curve plots cases
+.PHONY: all sim test deps pytest layout rtl signoff records codesweep bandedge crossings mismatch lolevel lowave headroom ifcap30 share linearity modelrecords s11curve plots cases
 
 all: test
 
@@ -13,13 +13,20 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # conversion bench at the typical corner
-sim: deps layout
+sim: deps layout rtl
 	signoff sim $(MAIN) conversion --corner tt
 
 test: pytest layout signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer for d_cosim, in the search bench
+rtl: build/rtl/murmix_search
+
+build/rtl/murmix_search: rtl/murmix_search.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 # each script writes its cell into the folder it runs in
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -28,7 +35,7 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null
 
-signoff: layout
+signoff: layout rtl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # recorded runs, outside CI

@@ -290,7 +290,7 @@ rect metal2 [expr {-$vss_x - 0.3}] $bottom [expr {$vss_x + 0.3}] $rail_top
 box values [um 0] [um $bottom] [um 0] [um $bottom]
 label vss s metal2
 
-# code logic on the axis: pull-downs, then the inverter rows
+# code inverters on the axis
 set logic_y [expr {$band_top + 0.3}]
 set ground_y [expr {$logic_y + 7.8}]
 set nmos_y [expr {$ground_y + 1.6}]
@@ -304,16 +304,6 @@ foreach k {0 1 2} {
     set code_x [expr {$a - 0.6}]
     set off_line [expr {$a + 1.1}]
     set on_line [expr {$b + 0.22}]
-
-    # pull-down on the code pin
-    set y [expr {$logic_y + 1.2 + $k * 2.4}]
-    place sky130_fd_pr__nfet_01v8 XMd$k 0 $y 0 w 0.42 l 8 nf 1 botc 0 viagl 100
-    rect metal1 -8.7 [expr {$y - 0.365}] -4.03 [expr {$y + 0.055}]
-    rect metal1 3.5 [expr {$y + 0.215}] 8.7 [expr {$y + 0.445}]
-    column_via 4.145 [expr {$y - 0.155}]
-    rect metal2 [expr {min(3.985, $code_x - 0.25)}] [expr {$y - 0.405}] \
-        [expr {max(4.305, $code_x + 0.25)}] [expr {$y + 0.095}]
-    stack $code_x [expr {$y - 0.155}] 2 3
 
     # inverters: code to off, off to on
     foreach x [list $a $b] name [list XMa$k XMb$k] {

@@ -62,7 +62,7 @@ def trimmed_code(log: str) -> tuple[int, float]:
 
 
 def fit(folder: Path, logs: dict[str, str]) -> dict:
-    fixture = deck_params(ROOT / "benches" / "fixture.sp")
+    fixture = deck_params(ROOT / "benches" / "rig.sp")
     coils = deck_params(ROOT / "benches" / "parts.sp")
     quad_deck = deck_params(MODEL / "quad.sp")
     henry, ohm = params.coil(coils["lnotch"])

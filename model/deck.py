@@ -6,7 +6,8 @@ from pathlib import Path
 from measure.bench import check_log
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["murmix_gm", "murmix_quad", "murmix_notch", "murmix_bleed", "murmix_ifout", "murmix_bias"]
+CELLS = ["murmix_gm", "murmix_quad", "murmix_notch", "murmix_bleed", "murmix_ifout", "murmix_bias", "murmix_inject",
+         "murmix_detect", "murmix_decide"]
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                    r"no such command|undefined parameter|unable to open|too (few|many) parameters",

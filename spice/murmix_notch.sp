@@ -46,12 +46,7 @@ XRk2_n off2 s2_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRl_p ln_p vss vss sky130_fd_pr__res_high_po w=0.35 l=3.6
 XRl_n ln_n vss vss sky130_fd_pr__res_high_po w=0.35 l=3.6
 
-* weak pull-downs: an open code pin reads 0 and leaves no inverter at mid-rail
-XMd0 code0 vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd1 code1 vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd2 code2 vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* code inverters
+* code inverters, driven by the sequencer
 XMa0n off0 code0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMa0p off0 code0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb0n on0 off0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
