@@ -23,6 +23,10 @@ Rdet detsrc det 100
 Xdut vdd 0 det_en det sample swap clk cmp murmix_decide
 Ccmp cmp 0 10f
 
+* the comparator resolves fractions of a mV under a kick of 0.15 V on its inputs, and at the
+* default tolerance single compares near the threshold came out at random
+.option reltol=1e-4
+
 .control
 save v(xdut.hold) v(det) v(cmp) v(vdd)
 tran 0.1n 2652n

@@ -12,8 +12,13 @@ Vclk clk 0 0
 Vrst rst_n 0 {vdd}
 Vsearch search 0 {vdd*tone}
 
+.csparam injected={tone}
+
 .control
 set nfreqs=11
+if injected > 0
+  alterparam arf = 0
+end
 set fourgridsize=4096
 set step = 0
 while $step < 8

@@ -21,8 +21,8 @@ Clate late 0 1p
 .control
 set nfreqs=11
 set fourgridsize=4096
-save v(xdut.det) v(xdut.swap) v(xdut.sample) v(xdut.tone_en) v(done) v(code_q0) v(code_q1) v(code_q2)
-+ v(if_p) v(if_n)
+save v(xdut.det) v(xdut.swap) v(xdut.sample) v(xdut.tone_en) v(done) v(late) v(code_q0) v(code_q1)
++ v(code_q2) v(if_p) v(if_n)
 stop when v(late) > 1.4
 tran 10p 1.6u 0 10p
 
