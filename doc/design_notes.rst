@@ -269,3 +269,32 @@ IF stage review
 ---------------
 
 An independent review of the bootstrapped IF stage (design review, I1 to I3) showed that the first if_stability row would have passed a loop ringing with a Q of 15 and a steady oscillation present in both runs. The late window was moved to 3 to 5 ns after the kick, the runs without the kick are now checked at rest, and the reader got its tests.
+
+Start-up search
+===============
+
+The search's blocks were brought up on the schematic at the four corners, each alone first (benches detect, decide_hold, decide and inject), then in the whole circuit with the sequencer's RTL in the loop (bench search).
+
+One Icarus run a process
+------------------------
+
+ngspice's d_cosim starts the Icarus runtime once in a process, and a second analysis in the same process does not run the sequencer again. Every bench that runs more than one analysis therefore includes an idle view of the sequencer (benches/idle.sp: the code pins pass to the notch, every control net low), and the search is a command bench whose trim, search and conversion runs are separate ngspice processes.
+
+Second harmonic of the injected tone
+------------------------------------
+
+The first injector ran its plates at 53 % and 46 % duty at tt, because its input NAND rose in 53 ps and fell in 32 ps. The plates are driven as exact complements, so a duty error becomes a second harmonic of the differential drive, here at -21 dBc. The 2.4 GHz harmonic mixes with the LO to 800 MHz at the IF, and there it gave a line of 30 mV against the 17 mV line at 400 MHz that the detector is meant to read, which moved the detector's lowest reading toward code 7. Balancing the NAND's edges by size brought the 800 MHz line to 0.04 mV at tt, but it was still 13.3 mV at ss_cold against an 18.4 mV line at 400 MHz, where the 1.8 V tone drives a 1.62 V supply and the NAND's edges part again. The tone now reaches the NAND through a 20 fF capacitor, and a slow loop sets the bias of that node: each plate is low-pass filtered, and a small amplifier integrates the difference of the two plate averages into the NAND's input bias. Both plate chains are the same circuit, so equal averages leave no second harmonic in their difference. The 800 MHz line is now 1.0, 1.4, 1.9 and 0.6 % of the 400 MHz line at tt, ss_cold, ss_hot and ff_cold (``signoff sim signoff/murmix.toml inject --corner C --schematic``). The loop settles in about 40 ns at tt and 60 ns at ss_cold, within the sequencer's warm-up. Its first form settled 8 mV off balance through the amplifier's finite gain, and turned plate ripple into an offset with one light filter, so the NAND's input was resized toward the amplifier's balance point and a second RC section was added. A faster loop rang, and a series resistor in the integrator fixed it.
+
+Two other drives were tried on the schematic at tt and not kept. An AC-coupled pair of current-mode stages, whose first pair switches at the tone's own mean, kept the second harmonic at 1.2 % of the fundamental, but its 0.6 V swing needed 80 fF coupling capacitors, and with tone_en low they and the junctions behind them cost 5 dB of S11 at ff_cold on the extracted core (-13.3 to -8.3 dB at the trimmed code). A transmission gate from the tone pin straight to a plate gave 10 %, from the gate's uneven resistance over the swing.
+
+Decision threshold
+------------------
+
+The first decision block needed the live input 4.6 mV below the hold before both compares said lower, with no mismatch at all (``signoff sim signoff/murmix.toml decide --corner tt --schematic``). The latch's NAND inputs loaded the comparator's outputs with a capacitance that depends on the latch state, which gave the comparator a few mV of hysteresis. The swap switches also left the comparator's inputs almost floating while it evaluated, so the pair's falling drains pulled the stronger gate down through its overlap capacitance. Each comparator output now drives the latch through two matched inverters, each input sits on its own 0.5 pF capacitor while the comparator evaluates, and the swap switches conduct only while the comparator is in reset. The nominal threshold is now within 0.22 mV at every corner, and the worst of 30 mismatch samples at tt is 3.23 mV against the 5 mV row.
+
+With the wider followers on the first cut's 23 kohm loads the hold moved by 1.97 mV over the 16 swaps at ss_cold, with an 18.9 mV pedestal, because the followers were still slewing at the first sample, 8 ns after det_en rose, and dragged the hold through their gate capacitance. The loads were halved, so the followers start within the first sample (0.069 mV of movement at ss_cold), for 186 uA at tt against 97 uA.
+
+Detector record with the tone injected
+---------------------------------------
+
+The detector record first ran the injected tone with the rig's -30 dBm RF tone still on, since a parameter given on the command line does not reach a source that another parameter sets. The deck now turns the RF source off itself when the tone is injected.

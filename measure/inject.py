@@ -29,7 +29,8 @@ def measure(folder):
         if table(tables, f"source_{run}").amplitude(TONE_HZ) > 1e-6:
             raise BenchError(f"the rf source is not silent in the {run} run")
 
-    # the square wave's harmonics also land off the if line (800 MHz from the second, 2.0 GHz from the third)
+    # the square wave's harmonics also land off the if line (800 MHz from the second, 2.0 GHz from the third).
+    # the detector reads the 800 MHz line as image residual, so it is also given on its own
     spurs = {frequency: tone.amplitude(frequency) for frequency in GRID_LINES_HZ if frequency != IF_HZ}
     spur_hz = max(spurs, key=spurs.get)
 
@@ -42,6 +43,8 @@ def measure(folder):
         "sine_if_mv": sine.amplitude(IF_HZ) * 1e3,
         "harmonic_share": abs(harmonics) / tone.amplitude(IF_HZ),
         "square_over_sine_db": 20 * np.log10(tone.amplitude(IF_HZ) / sine.amplitude(IF_HZ)),
+        "second_if_mv": tone.amplitude(2 * IF_HZ) * 1e3,
+        "second_share": tone.amplitude(2 * IF_HZ) / tone.amplitude(IF_HZ),
         "tone_spur_mhz": spur_hz / 1e6,
         "tone_spur_below_line_db": 20 * np.log10(tone.amplitude(IF_HZ) / spurs[spur_hz]),
         "leak_if_uv": leak.amplitude(IF_HZ) * 1e6,

@@ -1,14 +1,14 @@
 .subckt murmix_inject vdd vss tone tone_en rf_p rf_n
 
 * input nand, so a running tone toggles nothing inside while tone_en is low
-* tone leg, 3.3 um so that tone_b rises as fast as the stack pulls it down. any difference
-* stretches both plates' duty, which puts a second harmonic on the differential drive
-XMi_p1 tone_b tone vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* tone leg, its input ac coupled and biased by the duty loop
+XMi_p1 tone_b tone_in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * enable leg, holds tone_b high while tone_en is low
 XMi_p2 tone_b tone_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stacked pull-down, each 2 um
-XMi_n1 tone_b tone si vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMi_n2 si tone_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stacked pull-down, 3 um each against the 2.2 um tone leg. this puts the switching point near the
+* loop amplifier's own balance, whose finite gain otherwise leaves an offset that costs duty
+XMi_n1 tone_b tone_in si vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi_n2 si tone_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * enable complement, minimum inverter, static during a search
 XMe_n en_b tone_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -18,9 +18,7 @@ XMe_p en_b tone_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 
 * true phase, an inverter at 2:1 for equal edges
 XMs_n t_p tone_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMs_p t_p tone_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* complement through an always-on pass gate, whose delay matches the inverter's. its nfet is
-* narrowed to 0.55 um so that the two plates keep equal duty, which holds the differential
-* second harmonic under -38 dBc at tt, ff_cold and ss_hot
+* complement through an always-on pass gate, whose delay matches the inverter's
 XMg_n t_n vdd tone_b vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMg_p t_n vss tone_b vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -55,14 +53,48 @@ XMd_pn plate_p down_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.9 nf=1 ad=0.261
 XMd_np plate_n up_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMd_nn plate_n down_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
-* plate hold, about 56 kohm to vss with the drivers off. with it each pin sees about 4 fF and
-* 69 kohm at 2 GHz (tt), not the whole coupling capacitor
-XRh_p plate_p vss vss sky130_fd_pr__res_high_po w=0.35 l=55
-XRh_n plate_n vss vss sky130_fd_pr__res_high_po w=0.35 l=55
+* plate hold, about 56 kohm to hold nodes that sit at vss while off. with it each pin sees
+* about 4 fF and 69 kohm at 2 GHz (tt), not the whole coupling capacitor
+XRh_p plate_p hold_p vss sky130_fd_pr__res_high_po w=0.35 l=55
+XRh_n plate_n hold_n vss sky130_fd_pr__res_high_po w=0.35 l=55
 
 * coupling, top plate on the pin, about 27 fF for an injection near -25 dBm of image at tt
 XCc_p rf_p plate_p sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCc_n rf_n plate_n sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+
+* input coupling and bias
+XCin tone_in tone sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XRb duty_bias tone_in vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* plate means, two rc sections
+* the amplifier rectifies ripple into an offset, so the second section is needed, not only a larger first one
+XMh_p hold_p en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMh_n hold_n en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCh_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCh_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRs_p hold_p sense_p vss sky130_fd_pr__res_high_po w=0.35 l=55
+XRs_n hold_n sense_n vss sky130_fd_pr__res_high_po w=0.35 l=55
+XCs_p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCs_n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* duty loop amplifier
+* the plates are driven by identical chains, so equal means leave no second harmonic in their difference.
+* low-vt pair for the 0.8 V plate mean at ss_cold
+XMl_1 mirror sense_n tail vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_2 duty_bias sense_p tail vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide mirror for a balance point near the nand's switching point
+XMl_3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl_4 duty_bias mirror vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, on with tone_en
+XMl_t tail tone_en vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* off state, mirror high and bias at vss
+XMl_o mirror tone_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMl_z duty_bias en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* integrator with a zero for phase margin, about 200 fF and 28 kohm
+XRz duty_bias duty_zero vss sky130_fd_pr__res_high_po w=0.35 l=30
+XCz duty_zero vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* ripple on the bias
+XCr duty_bias vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stubs to the pins, 10 um
 Cw_rf_p rf_p vss 1f

@@ -17,6 +17,12 @@ murmix_bleed    murmix_ifout: loads, RC, followers ──► if_p, if_n
                      └── ls ─[Ls off core]─ lf: long sinks, MIM between the feet
 
 murmix_bias: iref ──► vbn, vbp, vbc, vb_gm, vb_lo
+
+start-up search:
+tone ──► murmix_inject ──► rf_p, rf_n (MIM, off with tone_en low)
+if_p, if_n ──► murmix_detect ──► det ──► murmix_decide ──► cmp
+code pins, search, clk, rst_n ──► murmix_search (RTL) ──► notch code, tone_en, det_en, sample, swap
+                                                      └──► done, code_q0..code_q2
 ```
 
 ## Results
@@ -76,14 +82,21 @@ Longer runs are make targets whose results are kept in doc/records.rst: `make co
 | lf_p, lf_n | inout | degeneration coil feet, to the sinks |
 | lo_p, lo_n | input | LO, 0 dBm available differentially from 50 ohm a leg (-3 dBm a leg) |
 | ln_p, ln_n | inout | notch coil terminals |
-| code0, code1, code2 | input | static notch code, 1.8 V CMOS, code 0 is the highest zero |
+| code0, code1, code2 | input | notch code, 1.8 V CMOS with weak pull-downs, code 0 is the highest zero; the start code of a search |
 | if_p, if_n | output | buffered IF, 200 fF load each |
+| tone | input | 1.2 GHz image tone from the synthesizer, 1.8 V square wave, used only while a search runs |
+| clk | input | 50 MHz search clock |
+| rst_n | input | asynchronous reset of the search logic, active low |
+| search | input | high to run a search; low applies the code pins |
+| done | output | high once a search has applied its code |
+| code_q0, code_q1, code_q2 | output | the code on the notch |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file, and the top level murmix.sp with the floorplan's wire loads |
+| spice/ | one subcircuit a file, the top level murmix.sp with the floorplan's wire loads, and the sequencer's d_cosim view |
+| rtl/ | the search sequencer in SystemVerilog |
 | layout/ | one Magic Tcl script a drawn block |
 | benches/ | ngspice decks, the shared fixture, the coil model and the notch trim |
 | measure/ | the raw-file and Fourier-table readers, the IF bandwidth fit and each bench's figures |
