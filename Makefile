@@ -5,7 +5,7 @@ PYTHON := python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/murmix_*.tcl))
 
-.PHONY: all sim test deps pytest layout rtl signoff records codesweep bandedge crossings mismatch lolevel lowave headroom ifcap30 share linearity modelrecords s11curve plots cases
+.PHONY: all sim test deps pytest layout rtl signoff records codesweep bandedge crossings mismatch lolevel lowave headroom ifcap30 share linearity modelrecords s11curve inject detector codestep modes plots cases
 
 all: test
 
@@ -41,7 +41,7 @@ signoff: layout rtl
 # recorded runs, outside CI
 CROSSINGS := signoff/records/crossings.toml
 
-records: codesweep bandedge crossings mismatch lolevel lowave headroom ifcap30 share linearity modelrecords s11curve
+records: codesweep bandedge crossings mismatch lolevel lowave headroom ifcap30 share linearity modelrecords s11curve inject detector codestep modes
 
 codesweep: layout
 	signoff sim $(MAIN) codesweep --corner tt,ss_cold,ss_hot,ff_cold
@@ -105,6 +105,25 @@ modelrecords: layout
 # s11 from 1 to 3 GHz at the trimmed code, recorded in build/records for the plots
 s11curve: layout
 	signoff sim $(MAIN) s11curve --corner tt,ss_cold,ss_hot,ff_cold
+
+# the injected tone against a -25 dBm image from the source, its harmonics and its load with tone_en low
+inject: layout
+	signoff sim $(MAIN) inject --corner tt,ss_cold,ss_hot,ff_cold
+
+# the detector's eight readings with an image at -20, -25 and -30 dBm from the source, then with
+# the injected square tone
+detector: layout
+	signoff sim $(MAIN) detector --corner tt,ff_cold --at arf=44.72m,25.15m,14.142m
+	signoff sim $(MAIN) detector --corner tt,ff_cold --at tone=1
+
+# the detector's reading after a step of bank bit 2 and of bit 0, which sets the sequencer's settle count
+codestep: layout
+	signoff sim $(MAIN) codestep --corner tt,ss_cold,ss_hot,ff_cold
+
+# the search's mode changes at tt: no tone, reset and search falling mid-search, the tone with search low.
+# each case is its own ngspice process, because icarus runs once in a process
+modes: layout rtl
+	signoff sim $(MAIN) modes --corner tt --at case=1,2,3,4 -j 2
 
 # layout pictures through the klayout module, then the curves of the records in build/records
 plots: layout

@@ -3,7 +3,7 @@
 .include ../spice/murmix_search.sp
 .options method=gear
 
-.param ftone=1.2e9 released=25n
+.param ftone=1.2e9 released=25n arf=0
 
 * image tone from the synthesizer, 50 ps edges from 200 ohm
 Vtone tone_source 0 pulse(0 1.8 0 50p 50p {0.5/ftone-50p} {1/ftone})

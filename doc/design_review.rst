@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut. T1 to T7 came from a review of the image-rejection redesign, and their figures are those of that design. N1 to N5 came from a review of the noise repair, and I1 to I3 from an independent review of the IF stage that the noise repair changed, worked on the schematic. Their figures are those of the current design. The figures of R1 to D3 are those of the first design. S1 to S5, from the review of the start-up search, wait for the search's parts.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut. T1 to T7 came from a review of the image-rejection redesign, and their figures are those of that design. N1 to N5 came from a review of the noise repair, and I1 to I3 from an independent review of the IF stage that the noise repair changed, worked on the schematic. Their figures are those of the current design. The figures of R1 to D3 are those of the first design. S1 to S5 came from the review of the start-up search, and their figures are those of the search's blocks as built.
 
 Unless a line says otherwise, figures below come from the four core blocks extracted (capacitance only) with the IF stage and bias as schematic, made by the command named beside them. The records they cite are in the records document.
 
@@ -159,3 +159,28 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - minor
      - None in the circuit. The wider switches and the higher gain more than make up for it in the LO feedthrough figure.
      - Row lo_feedthrough: 34.8 dB at worst at tt. ``make mismatch``: 34.0 dB at worst over 30 samples at ff_cold, a corner that the row does not judge.
+   * - S1
+     - The search rows cannot fail when the search does nothing: every deck drives the code pins with the trimmed code, which a search started there keeps, and every code gives more than 10 dB.
+     - serious
+     - The search bench drives the pins with the trimmed code with bit 2 inverted, so a search that never replaces the held code ends four codes from the trim, and the rows hold the code found within 0.5 dB of the trimmed code's rejection.
+     - Rows search_function_tt and search_function, bench search at every corner: SEARCHROWS. ``make modes``: with the tone held low the search keeps the pins' code and raises done (MODESNOTONE).
+   * - S2
+     - Each swap shares the hold's charge with a comparator input that sat at the live reading, which drags the held reading toward every code visited and can end the search 1 to 2 dB from the best code.
+     - serious
+     - A 3.3 pF hold, read through a wide pfet follower matched to one from det, so no comparator input ever touches the hold. The swap switches conduct only while the comparator is in reset, and each comparator input sits on its own 0.5 pF capacitor while it evaluates.
+     - Row decide_hold, the live input 100 mV above the hold for 16 swaps: DECIDEHOLD. Row decide_error over 30 mismatch samples at tt: DECIDEERROR. The decision model of the logic bench belongs to the next step.
+   * - S3
+     - With its buffer's outputs held at vss the injector puts 40 fF from each RF pin to ground, which costs S11 and gain.
+     - serious
+     - With tone_en low every output device is off and each plate is held only by about 56 kohm of res_high_po to vss, so each pin sees the 27 fF coupling capacitor in series with the plate's junctions.
+     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``: each pin sees 3.4 to 4.2 fF with 62 to 80 kohm across it at 2 GHz over the four corners. Rows s11, conversion_gain and noise_figure with the injector attached at every corner and code (``signoff run signoff/murmix.toml``): INJECTROWS.
+   * - S4
+     - At -20 dBm the transconductor nears cut-off on the tone, and the ranking of the codes could differ from that at -30 dBm.
+     - serious
+     - The injected tone is set near -25 dBm of equivalent image, and the detector's gain is set for the residuals that the eight codes give at that level.
+     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``: the injected tone gives -24.7, -24.9, -24.8 and -25.3 dBm of equivalent image at tt, ss_cold, ss_hot and ff_cold, and the square wave gives 0.17 to 0.42 dB more IF than a sine of its fundamental. ``make detector``: DETECTORLEVELS.
+   * - S5
+     - With the sequencer between the code pins and the notch, the weak pull-downs on the notch inputs no longer hold an open pin, which then floats at a logic input.
+     - serious
+     - The pull-downs sit on the code pins in the top level, ahead of the logic.
+     - tests/test_benches.py: tests/cases/code1_open.patch leaves code1 open with search low, and the trim refuses the bank at code 2. The case with a code pin at z in the logic bench's reset test belongs to the next step.
