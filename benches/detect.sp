@@ -198,7 +198,7 @@ while sample < 16
   let final = final + point / 16
   let sample = sample + 1
 end
-let band = 0.1e-3 * slope_20
+let band = 0.1 * slope_20
 let startup_ns = 0
 let sample = 1
 while sample < 288
@@ -224,22 +224,26 @@ print off_ua det_off_mv
 destroy all
 
 * input capacitance of each pin at 400 MHz: differential and common-mode drive, and off
+save i(vcap_p)
+let cin_ff = 0
+let cin_cm_ff = 0
+let cin_off_ff = 0
 alterparam enable_from = 1.8
 alterparam enable_at = 0
 reset
 ac lin 1 400e6 400e6
-let cin_ff = 1e15 * abs(imag(i(vcap_p))) / (2 * pi * 400e6 * 0.5)
+let cin_ff[0] = 1e15 * abs(imag(i(vcap_p))) / (2 * pi * 400e6 * 0.5)
 destroy all
 alterparam cap_phase = 0
 reset
 ac lin 1 400e6 400e6
-let cin_cm_ff = 1e15 * abs(imag(i(vcap_p))) / (2 * pi * 400e6 * 0.5)
+let cin_cm_ff[0] = 1e15 * abs(imag(i(vcap_p))) / (2 * pi * 400e6 * 0.5)
 destroy all
 alterparam cap_enable = 0
 alterparam cap_phase = 180
 reset
 ac lin 1 400e6 400e6
-let cin_off_ff = 1e15 * abs(imag(i(vcap_p))) / (2 * pi * 400e6 * 0.5)
+let cin_off_ff[0] = 1e15 * abs(imag(i(vcap_p))) / (2 * pi * 400e6 * 0.5)
 print cin_ff cin_cm_ff cin_off_ff
 .endc
 .end

@@ -294,6 +294,20 @@ The first decision block needed the live input 4.6 mV below the hold before both
 
 With the wider followers on the first cut's 23 kohm loads the hold moved by 1.97 mV over the 16 swaps at ss_cold, with an 18.9 mV pedestal, because the followers were still slewing at the first sample, 8 ns after det_en rose, and dragged the hold through their gate capacitance. The loads were halved, so the followers start within the first sample (0.069 mV of movement at ss_cold), for 186 uA at tt against 97 uA.
 
+Detector gain
+-------------
+
+The first detector gave 4.5 mV for each dB of residual at tt against the 20 mV needed (``signoff sim signoff/murmix.toml detect --corner tt --schematic``). Its three stages gained 2.0, 2.9 and 2.4 at 400 MHz, about 13 in all, because short-channel output conductance at l = 0.15 cut each stage's gain and the bias did not track the load resistors. The stages now use l = 0.2 on a constant-gm bias whose diode matches their inputs in length and current density, a fourth stage was added, and each of the last three stages drives a rectifier cell, so the summed current reads roughly in dB. Four DC-coupled stages then saturated on mismatch offsets with no input at all, so the later stages are AC coupled. The slope over 10 to 35 mV is now 36.1, 22.0, 30.9 and 38.3 mV/dB at tt, ss_cold, ss_hot and ff_cold, with 0.1 dB settling in 22.5 to 33.8 ns.
+
+The first cut's start-up pull-up, a pfet 20 um long, has no valid model at the ss corner (ngspice stops on a negative pclm), so the pull-up is 4 um long.
+
+Four mismatch samples at tt, run by hand on the schematic, kept the slope above 29 mV/dB but moved the reading at 10 mV from 0.15 to 0.44 V and at 35 mV up to 0.93 V. The reading is an amplified difference of two currents of about 65 uA, so a 1 % error in a mirror or cell moves it by tens of mV. An offset common to every code leaves their ranking alone, but it eats the headroom of the decision block's followers, and it stays an open item.
+
+Detector start-up against the first held reading
+------------------------------------------------
+
+With the sequencer's warm-up at 4 clocks the first reading is held 120 ns after det_en rises. The first detector had not started by then at ss_cold, so the held reading of the pins' code was 94.8 mV against 212 to 271 mV for the others, and the search kept the pins' code, four codes from the trim (``signoff sim signoff/murmix.toml search --corner ss_cold``, extracted). The present detector starts within 80 to 134 ns, and the injector's duty loop within 60 ns, so the warm-up is 8 clocks, and the first reading is held 200 ns after det_en.
+
 Detector record with the tone injected
 ---------------------------------------
 

@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import shutil
 from pathlib import Path
 
 from model import deck
@@ -65,11 +66,14 @@ def simulate(folder: Path) -> None:
     search_log = deck.run(search, minutes=40)
     (folder / "search.txt").write_text(search_log)
 
-    # conversion at the code found and at the trimmed code
+    # conversion at the code found and at the trimmed code, once where they are the same code
     found = int(round(value(search_log, "code", "search log")))
     for name, code in (("found", found), ("trimmed", trim)):
         run = folder / name
         run.mkdir(exist_ok=True)
+        if name == "trimmed" and code == found:
+            shutil.copy(folder / "found" / "searchconversion.log", run / "searchconversion.log")
+            continue
         edit = lambda text, code=code: with_code(code, text)
         deck.run(deck.build(BENCHES / "searchconversion.sp", run, CELLS, header, netlist, edit))
     (folder / "codes.txt").write_text(f"trim {trim}\nstart {start}\n")

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module murmix_search #(
-    parameter int WARM = 4,
+    parameter int WARM = 8,
     parameter int TAKE = 2,
     parameter int SETTLE = 3
 ) (
