@@ -4,7 +4,7 @@
 .include trim.sp
 .options method=gear
 
-.param frf=1.2e9 arf=0 next=0 stepped=150n
+.param frf=1.2e9 arf=0 next=0 stepped=390.2n
 Vtone tone_source 0 pulse(0 1.8 0 50p 50p {0.5/1.2e9-50p} {1/1.2e9})
 Rtone tone_source tone 200
 Vclk clk 0 0
@@ -22,22 +22,34 @@ foreach bit 4 1
   alterparam next = $&to
   reset
   save v(xdut.det)
-  tran 10p 350n 0 10p
-  meas tran before avg v(xdut.det) from=130n to=150n
-  meas tran final avg v(xdut.det) from=330n to=350n
-  let error = abs(v(xdut.det) - final)
-  let outside = (error gt 1m) * (time gt 150n) * time
-  let step_bit{$bit}_mv = 1e3 * (final - before)
-  let settle = max(0, vecmax(outside) - 150n) * 1e9
-  let settle_bit{$bit}_ns = settle
-  print step_bit{$bit}_mv settle_bit{$bit}_ns
-  if settle > $worst
-    set worst = "$&settle"
+  tran 10p 610n 0 10p
+
+  * readings at the falling clock edges where the comparator would decide, the code set at 390 ns
+  let reading = vector(11)
+  let clocks = 0
+  while clocks < 11
+    let at = (390 + 20 * clocks + 10) * 1n
+    meas tran point find v(xdut.det) at=$&at
+    let reading[clocks] = point
+    let clocks = clocks + 1
+  end
+  let final = (reading[9] + reading[10]) / 2
+  let step_bit{$bit}_mv = 1e3 * (final - reading[0])
+  let count = 10
+  while count > 0
+    if abs(reading[count - 1] - final) > 1m
+      break
+    end
+    let count = count - 1
+  end
+  let settle_bit{$bit}_clocks = count
+  print step_bit{$bit}_mv settle_bit{$bit}_clocks
+  if count > $worst
+    set worst = "$&count"
   end
   destroy all
 end
-let settle_ns = $worst
-let settle_clocks = ceil((settle_ns - 10) / 20)
-print settle_ns settle_clocks
+let settle_clocks = $worst
+print settle_clocks
 .endc
 .end

@@ -1,14 +1,16 @@
-* murmix tone injector: the injected image against a -25 dBm source tone, a sine through the same capacitors, and the leak with tone_en low
+* murmix tone injector: the injected image against a -25 dBm source tone, a sine through the same capacitors, the leak with tone_en low, and the tone pin held still with tone_en high
 .include rig.sp
 .include listen.sp
 .include trim.sp
 .options method=gear
 
-.param frf=1.2e9 arf=0 ftone=1.2e9 running=0 enabled=0
+.param frf=1.2e9 arf=0 ftone=1.2e9 running=0 enabled=0 held=0
 .param rsine=1e12 mean_p=0 sin_p=0 cos_p=0 mean_n=0 sin_n=0 cos_n=0
 
 * image tone from the synthesizer, 50 ps edges from 200 ohm
-Vtone tone_source 0 pulse(0 {1.8*running} 0 50p 50p {0.5/ftone-50p} {1/ftone})
+* held steps the still pin to that level at 10 ns, after tone_en rises, and keeps it there
+Vtone tone_step 0 pulse(0 {1.8*running} 0 50p 50p {0.5/ftone-50p} {1/ftone})
+Vstep tone_source tone_step pulse(0 {held} 10n 50p 50p 1 2)
 Rtone tone_source tone 200
 Vclk clk 0 0
 Vrst rst_n 0 {vdd}
@@ -100,6 +102,29 @@ foreach index 0 1 2
   let early_{$run} = v(if_p) - v(if_n)
   fourier 200e6 early_{$run}
 end
+
+* tone pin held at 0 V, and stepped to 1.8 V and held, with tone_en high, as in a search with no tone
+alterparam running = 0
+alterparam enabled = 1
+alterparam arf = 0
+foreach level 0 1.8
+  if $level = 0
+    set run = low
+  else
+    set run = high
+  end
+  alterparam held = $level
+  reset
+  save v(if_p) v(if_n) v(xdut.xinject.plate_p) v(xdut.xinject.plate_n)
+  tran 5p 400n 0 5p
+  meas tran plate_p_pp pp v(xdut.xinject.plate_p) from=200n to=400n
+  meas tran plate_n_pp pp v(xdut.xinject.plate_n) from=200n to=400n
+  let still_{$run}_plate_mv = max(plate_p_pp, plate_n_pp) * 1e3
+  print still_{$run}_plate_mv
+  let if_still_{$run} = v(if_p) - v(if_n)
+  fourier 200e6 if_still_{$run}
+end
+alterparam held = 0
 
 * load on each rf pin at 2 GHz with tone_en low, as a capacitance and a parallel resistance
 alterparam running = 0

@@ -14,6 +14,7 @@ def measure(folder):
     sine = table(tables, "if_sine")
     source = table(tables, "if_source")
     leak = table(tables, "if_leak")
+    still = {level: table(tables, f"if_still_{level}") for level in ("low", "high")}
     drift = max(abs(check_settled(tone, table(tables, "early_tone"), IF_HZ)),
                 abs(check_settled(sine, table(tables, "early_sine"), IF_HZ)),
                 abs(check_settled(source, table(tables, "early_source"), IF_HZ)))
@@ -49,6 +50,10 @@ def measure(folder):
         "tone_spur_below_line_db": 20 * np.log10(tone.amplitude(IF_HZ) / spurs[spur_hz]),
         "leak_if_uv": leak.amplitude(IF_HZ) * 1e6,
         "leak_below_tone_db": 20 * np.log10(tone.amplitude(IF_HZ) / leak.amplitude(IF_HZ)),
+        "still_low_if_uv": still["low"].amplitude(IF_HZ) * 1e6,
+        "still_low_below_tone_db": 20 * np.log10(tone.amplitude(IF_HZ) / still["low"].amplitude(IF_HZ)),
+        "still_high_if_uv": still["high"].amplitude(IF_HZ) * 1e6,
+        "still_high_below_tone_db": 20 * np.log10(tone.amplitude(IF_HZ) / still["high"].amplitude(IF_HZ)),
         "supply_on_ua": table(tables, "supply_tone").mean * 1e6,
         "supply_off_still_na": table(tables, "supply_source").mean * 1e9,
         "supply_off_running_na": table(tables, "supply_leak").mean * 1e9,

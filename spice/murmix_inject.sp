@@ -1,12 +1,11 @@
 .subckt murmix_inject vdd vss tone tone_en rf_p rf_n
 
 * input nand, so a running tone toggles nothing inside while tone_en is low
-* tone leg, its input ac coupled and biased by the duty loop
+* tone leg, its input ac coupled and biased from tap
 XMi_p1 tone_b tone_in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * enable leg, holds tone_b high while tone_en is low
 XMi_p2 tone_b tone_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stacked pull-down, 3 um each against the 2.2 um tone leg. this puts the switching point near the
-* loop amplifier's own balance, whose finite gain otherwise leaves an offset that costs duty
+* stacked pull-down, 3 um each against the 2.2 um tone leg, switching near 0.45 vdd
 XMi_n1 tone_b tone_in si vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMi_n2 si tone_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -64,7 +63,23 @@ XCc_n rf_n plate_n sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * input coupling and bias
 XCin tone_in tone sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XRb duty_bias tone_in vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRb tap tone_in vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* tap divider, 0.36 vdd
+* the loop can only pull tap below this, and the nand switches near 0.45 vdd, so an input with no
+* edges rests below threshold and the plates stay still. a running tone needs tap about 0.2 V under
+* the switching point at every corner, inside the sink's range.
+XMu tap_top en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRu tap_top tap vss sky130_fd_pr__res_high_po w=0.35 l=63
+XRd tap vss vss sky130_fd_pr__res_high_po w=0.35 l=41
+* tap ripple
+XCt tap vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* duty sink, limited by its long tail
+* low-vt and wide, so its gate works near the amplifier's own balance, whose finite gain otherwise
+* leaves an offset between the plate means that costs duty
+XMk tap duty_bias sink vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMk_t sink tone_en vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * plate means, two rc sections
 * the amplifier rectifies ripple into an offset, so the second section is needed, not only a larger first one
@@ -80,19 +95,21 @@ XCs_n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * duty loop amplifier
 * the plates are driven by identical chains, so equal means leave no second harmonic in their difference.
 * low-vt pair for the 0.8 V plate mean at ss_cold
-XMl_1 mirror sense_n tail vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMl_2 duty_bias sense_p tail vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wide mirror for a balance point near the nand's switching point
+XMl_1 mirror sense_p tail vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_2 duty_bias sense_n tail vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror, long for the integrator's gain
 XMl_3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl_4 duty_bias mirror vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail, on with tone_en
 XMl_t tail tone_en vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* off state, mirror high and bias at vss
+* off state, mirror and bias high
+* the loop then starts with the sink fully on and tap low, where a tone's duty error is large and the
+* amplifier slews. started from the cut-off end it crawls through the sink's dead zone for over 100 ns.
 XMl_o mirror tone_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMl_z duty_bias en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* integrator with a zero for phase margin, about 200 fF and 28 kohm
-XRz duty_bias duty_zero vss sky130_fd_pr__res_high_po w=0.35 l=30
-XCz duty_zero vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMl_z duty_bias tone_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* integrator with a zero for phase margin, about 100 fF and 56 kohm
+XRz duty_bias duty_zero vss sky130_fd_pr__res_high_po w=0.35 l=60
+XCz duty_zero vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * ripple on the bias
 XCr duty_bias vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
