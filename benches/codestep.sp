@@ -33,8 +33,9 @@ foreach bit 4 1
     let reading[clocks] = point
     let clocks = clocks + 1
   end
+  meas tran before find v(xdut.det) at=385n
   let final = (reading[9] + reading[10]) / 2
-  let step_bit{$bit}_mv = 1e3 * (final - reading[0])
+  let step_bit{$bit}_mv = 1e3 * (final - before)
   let count = 10
   while count > 0
     if abs(reading[count - 1] - final) > 1m

@@ -24,7 +24,7 @@ set fourgridsize=4096
 save v(xdut.det) v(xdut.swap) v(xdut.sample) v(xdut.tone_en) v(done) v(late) v(code_q0) v(code_q1)
 + v(code_q2) v(if_p) v(if_n)
 stop when v(late) > 1.4
-tran 10p 1.6u 0 10p
+tran 10p 2.2u 0 10p
 
 meas tran finished when v(done)=0.8 rise=1
 let done_ns = (finished - 25n) * 1e9

@@ -92,7 +92,7 @@ The notch code must be chosen for each part, because the MIM spread moves the ze
 
 The target is above the image because the quad's conductance and the pair's current vary at twice the LO. They carry image current to 2.0 GHz at the source nodes, where the branch does not short it. A transient sweep of all eight codes (``make codesweep``, extracted) finds the best image rejection with the AC zero near 1.24 GHz at every corner, and the trimmed code is the best one at every corner.
 
-On silicon the same choice is made by measuring the IF output with an equal tone at 1.2 GHz at each of the eight codes and keeping the code with the smallest output. A start-up search that does this from an on-chip image tone is later work.
+On silicon the same choice is made by the start-up search below, which reads the IF residual of an on-chip image tone at each of the eight codes and keeps the code with the smallest one.
 
 .. list-table:: Code picked at each corner
    :header-rows: 1
@@ -113,6 +113,52 @@ On silicon the same choice is made by measuring the IF output with an equal tone
    * - ff_cold (1.98 V, -20 C)
      - 5
      - 1251.1
+
+Start-up search
+---------------
+
+With search high the sequencer (rtl/murmix_search.sv) picks the notch code from an image tone injected on chip, and with search low the code pins drive the notch through the logic as before. The tone comes in on the tone pin as a 1.2 GHz square wave from the synthesizer. murmix_inject couples it into rf_p and rf_n in opposite phase through about 27 fF a side, near -25 dBm of equivalent image, while the LO runs and the receiver ahead of the mixer is muted. murmix_detect amplifies the 400 MHz residual at if_p and if_n and rectifies it into det, and murmix_decide holds the reading of the best code so far on a 3.3 pF capacitor and compares the live reading with it on the falling clock edge.
+
+The search runs as follows.
+
+1. search is synchronised to clk over two edges. On the next edge the pins' code is taken as the start and best code, and tone_en and det_en rise.
+2. After a warm-up of 8 clocks the hold samples det for 2 clocks, so the pins' code is held first, and a missing tone leaves it in place.
+3. The other seven codes follow in a Gray order from the start, one bank bit a step. Each code settles for SETTLECLOCKS clocks, and is then compared with the held reading twice, the second time with the comparator's inputs swapped.
+4. A code replaces the held one only when both compares say it is lower, and its reading is then sampled for 2 clocks.
+5. After the seventh code the best code is applied, tone_en and det_en fall, and done rises.
+
+A reset or search falling during a run returns the pins' code with the tone off at once, without a clock. From the release of rst_n, with search high, done rises on rising edge 13 + 7 (SETTLECLOCKS + 2) + 2 w, where w is the number of codes that replaced the held one (0 to 7). That is DONEMIN to DONEMAX clocks, DONEUSMIN to DONEUSMAX us at 50 MHz.
+
+.. list-table:: Search ports
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - tone
+     - input
+     - image tone, 1.2 GHz square wave of 1.8 V, benched with 50 ps edges from 200 ohm
+   * - clk
+     - input
+     - 50 MHz clock, benched with 100 ps edges
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - search
+     - input
+     - high to search, low for the pins' code
+   * - code0 to code2
+     - input
+     - start code of a search, and the code with search low
+   * - done
+     - output
+     - high once the code found is applied, until search falls
+   * - code_q0 to code_q2
+     - output
+     - the code on the notch
+
+SEARCHTABLE
 
 Characteristics
 ---------------

@@ -3,7 +3,7 @@
 module murmix_search #(
     parameter int WARM = 8,
     parameter int TAKE = 2,
-    parameter int SETTLE = 3
+    parameter int SETTLE = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
