@@ -123,11 +123,11 @@ The search runs as follows.
 
 1. search is synchronised to clk over two edges. On the next edge the pins' code is taken as the start and best code, and tone_en and det_en rise.
 2. After a warm-up of 8 clocks the hold samples det for 2 clocks, so the pins' code is held first, and a missing tone leaves it in place.
-3. The other seven codes follow in a Gray order from the start, one bank bit a step. Each code settles for SETTLECLOCKS clocks, and is then compared with the held reading twice, the second time with the comparator's inputs swapped.
+3. The other seven codes follow in a Gray order from the start, one bank bit a step. Each code settles for 8 clocks, a count taken from the code-step record, and is then compared with the held reading twice, the second time with the comparator's inputs swapped.
 4. A code replaces the held one only when both compares say it is lower, and its reading is then sampled for 2 clocks.
 5. After the seventh code the best code is applied, tone_en and det_en fall, and done rises.
 
-A reset or search falling during a run returns the pins' code with the tone off at once, without a clock. From the release of rst_n, with search high, done rises on rising edge 13 + 7 (SETTLECLOCKS + 2) + 2 w, where w is the number of codes that replaced the held one (0 to 7). That is DONEMIN to DONEMAX clocks, DONEUSMIN to DONEUSMAX us at 50 MHz.
+A reset or search falling during a run returns the pins' code with the tone off at once, without a clock. From the release of rst_n, with search high, done rises on rising edge 13 + 7 (8 + 2) + 2 w, where w is the number of codes that replaced the held one (0 to 7). That is 83 to 97 clocks, 1.66 to 1.94 us at 50 MHz.
 
 .. list-table:: Search ports
    :header-rows: 1

@@ -308,6 +308,21 @@ Detector start-up against the first held reading
 
 With the sequencer's warm-up at 4 clocks the first reading is held 120 ns after det_en rises. The first detector had not started by then at ss_cold, so the held reading of the pins' code was 94.8 mV against 212 to 271 mV for the others, and the search kept the pins' code, four codes from the trim (``signoff sim signoff/murmix.toml search --corner ss_cold``, extracted). The present detector starts within 80 to 134 ns, and the injector's duty loop within 60 ns, so the warm-up is 8 clocks, and the first reading is held 200 ns after det_en.
 
+The injector without a tone
+---------------------------
+
+With tone_en high and the tone pin held low, the duty loop and the NAND formed an oscillator at about 90 MHz: an AC-coupled input with no edges settles to its bias, and the loop pushed that bias onto the NAND's switching point, where the plates toggled rail to rail and the detector read the result. A search with no tone then ended on code 0 on the schematic and code 1 extracted, where it should keep the pins' code 7 (``make modes``). The NAND's input bias now comes from a divider at about 0.36 vdd, below the switching point, and the loop can only pull it down through a small current-limited sink, so a still input rests on the low side. The no-tone line at the IF is now 135 dB or more below the tone's line at every corner. The duty correction lost some of its reach, and the 800 MHz line is now 0.2, 4.0, 5.7 and 2.3 % of the 400 MHz line at tt, ss_cold, ss_hot and ff_cold, against 1.0, 1.4, 1.9 and 0.6 % before (``signoff sim signoff/murmix.toml inject --corner C --schematic``).
+
+Settle count
+------------
+
+The first code-step record read the detector against a 1 mV band from 150 ns after power-up, and gave up to 200 ns at ff_cold. Much of that was the start-up of the detector and the duty loop, and the rest the detector's ripple at 800 MHz, 3.1 mV peak to peak at ff_cold, which a band of 1 mV read as unsettled. The record now steps the code 390 ns after power-up and reads the detector only at the falling clock edges where the comparator decides, which is what the search sees. It gives 8 clocks, set by a bit-0 step at ff_cold (``make codestep``), so the search takes 83 to 97 clocks from the release of reset.
+
+A search run that hung
+----------------------
+
+In the first ``.ci/run`` with the settle count of 8, the search at ss_cold stopped right after its operating point: the ngspice process sat in a futex wait with its Icarus thread, using no CPU for 18 minutes, while the other three corners ran on. The process was ended by hand, so that run failed at ss_cold. The same deck had run at ss_cold before without a hang, so this looks like a lost wake-up between ngspice's d_cosim and the Icarus runtime that depends on timing. It is listed as an open item, with the run time of the search bench, which holds CI above 30 minutes.
+
 Detector record with the tone injected
 ---------------------------------------
 

@@ -163,12 +163,12 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - The search rows cannot fail when the search does nothing: every deck drives the code pins with the trimmed code, which a search started there keeps, and every code gives more than 10 dB.
      - serious
      - The search bench drives the pins with the trimmed code with bit 2 inverted, so a search that never replaces the held code ends four codes from the trim, and the rows hold the code found within 0.5 dB of the trimmed code's rejection.
-     - Rows search_function_tt and search_function, bench search at every corner: SEARCHROWS. ``make modes``: with the tone held low the search keeps the pins' code and raises done (MODESNOTONE).
+     - Rows search_function_tt and search_function, bench search at every corner: SEARCHROWS. The mode-change record (``make modes``) ran before the injector was made to rest with no tone: its duty loop then oscillated, and the search with the tone held low ended on code 0 on the schematic and code 1 extracted instead of the pins' code 7. It has not been rerun on the present injector, whose plates stay still with no tone (``make inject``).
    * - S2
      - Each swap shares the hold's charge with a comparator input that sat at the live reading, which drags the held reading toward every code visited and can end the search 1 to 2 dB from the best code.
      - serious
      - A 3.3 pF hold, read through a wide pfet follower matched to one from det, so no comparator input ever touches the hold. The swap switches conduct only while the comparator is in reset, and each comparator input sits on its own 0.5 pF capacitor while it evaluates.
-     - Row decide_hold, the live input 100 mV above the hold for 16 swaps: DECIDEHOLD. Row decide_error over 30 mismatch samples at tt: DECIDEERROR. The decision model of the logic bench belongs to the next step.
+     - Row decide_hold, the live input 100 mV above the hold for 16 swaps: 0.032 to 0.069 mV over the four corners. Row decide_error over 30 mismatch samples at tt: 3.23 mV at worst (``signoff run signoff/murmix.toml``; the decision block is schematic). The decision model of the logic bench belongs to the next step.
    * - S3
      - With its buffer's outputs held at vss the injector puts 40 fF from each RF pin to ground, which costs S11 and gain.
      - serious
@@ -178,7 +178,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - At -20 dBm the transconductor nears cut-off on the tone, and the ranking of the codes could differ from that at -30 dBm.
      - serious
      - The injected tone is set near -25 dBm of equivalent image, and the detector's gain is set for the residuals that the eight codes give at that level.
-     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``: the injected tone gives -24.7, -24.9, -24.8 and -25.3 dBm of equivalent image at tt, ss_cold, ss_hot and ff_cold, and the square wave gives 0.17 to 0.42 dB more IF than a sine of its fundamental. ``make detector``: DETECTORLEVELS.
+     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``: the injected tone gives -24.7, -24.9, -24.8 and -25.3 dBm of equivalent image at tt, ss_cold, ss_hot and ff_cold, and the square wave gives 0.17 to 0.42 dB more IF than a sine of its fundamental. The detector's eight readings at -20, -25 and -30 dBm (``make detector``) have not yet been run on the present blocks.
    * - S5
      - With the sequencer between the code pins and the notch, the weak pull-downs on the notch inputs no longer hold an open pin, which then floats at a logic input.
      - serious

@@ -662,3 +662,86 @@ S11 curves
 ----------
 
 ``make s11curve``: S11 from 1 to 3 GHz at the trimmed code. The worst figure over 1.9 to 2.1 GHz is -14.5, -16.4, -15.3 and -13.2 dB at tt, ss_cold, ss_hot and ff_cold, and the match is deepest at 1990, 1970, 2020 and 1990 MHz.
+
+Start-up search
+---------------
+
+Injected tone
+~~~~~~~~~~~~~
+
+``signoff sim signoff/murmix.toml inject --corner C --schematic``, every block schematic. The 400 MHz line of the injected tone is set against that of a -25 dBm image from the source with the injector off. The 800 MHz line comes from the tone's second harmonic, which the LO translates to 800 MHz, and the no-tone line is the 400 MHz line with tone_en high and the tone pin held at 0 V. The off-state load is what each RF pin sees at 2 GHz with tone_en low. ``make inject`` runs the same bench on the extracted core, and has not been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 400 MHz line of the injected tone (mV)
+     - 17.10
+     - 18.70
+     - 13.03
+     - 21.04
+   * - equivalent image (dBm)
+     - -24.71
+     - -24.89
+     - -24.76
+     - -25.31
+   * - 800 MHz line against the 400 MHz line (%)
+     - 0.21
+     - 4.0
+     - 5.7
+     - 2.3
+   * - no-tone line below the tone's line (dB)
+     - 145.7
+     - 147.3
+     - 179.7
+     - 135.2
+   * - off-state load of each pin (fF)
+     - 3.80
+     - 4.13
+     - 4.19
+     - 3.43
+   * - supply with the tone on (uA)
+     - 264
+     - 242
+     - 245
+     - 295
+
+Code step
+~~~~~~~~~
+
+``make codestep``, core extracted. The notch code moves by bank bit 2 and, in a second run, by bit 0, from the trimmed code, 390 ns after power-up, and the detector's reading is taken at each later falling clock edge, where the comparator would decide. The count is the number of clocks after which every later reading lies within 1 mV of the final one. The sequencer's settle count is the largest, 8 clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - trimmed code
+     - 3
+     - 2
+     - 2
+     - 5
+   * - clocks to 1 mV, bit 2
+     - 6
+     - 4
+     - 3
+     - 2
+   * - clocks to 1 mV, bit 0
+     - 2
+     - 3
+     - 2
+     - 8
+
+Mode changes
+~~~~~~~~~~~~
+
+``make modes`` at tt, run before the injector was made to rest with no tone, so its first line is that of the earlier injector. The pins carry code 7. With reset held low, or search falling, at 400 ns, the pins' code is back on code_q about 1.06 ns later, and tone_en and det_en are low. With the tone running and search low, the 400 MHz line at the IF is 0.21 uV against 18.44 mV in the warm-up of a search at the same code, 98.8 dB below. With the tone pin held low the earlier injector's duty loop oscillated at about 90 MHz, and the search ended on code 1 instead of code 7 with done high. The record has not been rerun on the present injector.

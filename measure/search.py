@@ -59,10 +59,14 @@ def simulate(folder: Path) -> None:
     trim = int(round(value(trim_log, "code", "trim log")))
     start = trim ^ 4
 
-    # the search from the trimmed code with bit 2 inverted on the pins
-    root = str(deck.ROOT)
+    # the search from the trimmed code with bit 2 inverted on the pins, with the compiled sequencer
+    # beside the deck, since ngspice lowercases the path that names it
+    compiled = deck.ROOT / "build" / "rtl" / "murmix_search"
+    if not compiled.is_file():
+        raise BenchError(f"{compiled} is missing: run make rtl")
+    shutil.copy(compiled, folder / "murmix_search")
     search = deck.build(BENCHES / "search.sp", folder, CELLS, header, netlist,
-                        lambda text: with_code(start, text, ("$ROOT", root)))
+                        lambda text: with_code(start, text))
     search_log = deck.run(search, minutes=40)
     (folder / "search.txt").write_text(search_log)
 
