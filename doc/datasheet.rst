@@ -158,7 +158,39 @@ A reset or search falling during a run returns the pins' code with the tone off 
      - output
      - the code on the notch
 
-SEARCHTABLE
+.. list-table:: Search blocks, schematic (these blocks are not drawn)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value over the four corners
+     - Source
+   * - Injected tone, equivalent image at the RF pins
+     - -24.71 to -25.31 dBm
+     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``
+   * - Load of each RF pin with tone_en low, at 2 GHz
+     - 3.43 to 4.19 fF
+     - the same
+   * - Detector slope, 10 to 35 mV of residual
+     - 22.0 to 38.3 mV/dB
+     - ``signoff run signoff/murmix.toml``, row detect_slope
+   * - Detector settling to 0.1 dB
+     - 22.5 to 33.8 ns
+     - the same, row detect_settle
+   * - Detector supply with det_en low
+     - at most 0.00015 uA
+     - the same, row detect_off
+   * - Hold movement over 16 swaps
+     - 0.032 to 0.069 mV
+     - the same, row decide_hold
+   * - Decision error, 30 mismatch samples at tt
+     - 3.23 mV at worst
+     - the same, row decide_error
+   * - Settle count from a code step
+     - 8 clocks (bit 0 at ff_cold)
+     - ``make codestep``, extracted
+
+The rows of the search itself (the code found against the trimmed code, and the image rejection at the code found) have not yet been read from a completed extracted run with these blocks, and they are listed as open items.
 
 Characteristics
 ---------------

@@ -318,10 +318,10 @@ Settle count
 
 The first code-step record read the detector against a 1 mV band from 150 ns after power-up, and gave up to 200 ns at ff_cold. Much of that was the start-up of the detector and the duty loop, and the rest the detector's ripple at 800 MHz, 3.1 mV peak to peak at ff_cold, which a band of 1 mV read as unsettled. The record now steps the code 390 ns after power-up and reads the detector only at the falling clock edges where the comparator decides, which is what the search sees. It gives 8 clocks, set by a bit-0 step at ff_cold (``make codestep``), so the search takes 83 to 97 clocks from the release of reset.
 
-A search run that hung
-----------------------
+Path of the compiled sequencer
+------------------------------
 
-In the first ``.ci/run`` with the settle count of 8, the search at ss_cold stopped right after its operating point: the ngspice process sat in a futex wait with its Icarus thread, using no CPU for 18 minutes, while the other three corners ran on. The process was ended by hand, so that run failed at ss_cold. The same deck had run at ss_cold before without a hang, so this looks like a lost wake-up between ngspice's d_cosim and the Icarus runtime that depends on timing. It is listed as an open item, with the run time of the search bench, which holds CI above 30 minutes.
+The first ``.ci/run`` with the settle count of 8 ran from a folder whose name held capital letters, and ngspice lowercased the path in the d_cosim model's sim_args, so Icarus could not open the compiled sequencer. At three corners the search transient then ran its whole 2.2 us with no logic, about 30 minutes of CPU each, and failed for want of done. At ss_cold the ngspice process stopped after its operating point in a futex wait with the Icarus thread and used no CPU for 18 minutes, until it was ended by hand. The search bench now copies the compiled file into the folder where its deck runs, and the model names it there without a path. The mode-change record still names the file under $ROOT, so it runs only from a folder whose path is lower case.
 
 Detector record with the tone injected
 ---------------------------------------

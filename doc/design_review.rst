@@ -163,7 +163,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - The search rows cannot fail when the search does nothing: every deck drives the code pins with the trimmed code, which a search started there keeps, and every code gives more than 10 dB.
      - serious
      - The search bench drives the pins with the trimmed code with bit 2 inverted, so a search that never replaces the held code ends four codes from the trim, and the rows hold the code found within 0.5 dB of the trimmed code's rejection.
-     - Rows search_function_tt and search_function, bench search at every corner: SEARCHROWS. The mode-change record (``make modes``) ran before the injector was made to rest with no tone: its duty loop then oscillated, and the search with the tone held low ended on code 0 on the schematic and code 1 extracted instead of the pins' code 7. It has not been rerun on the present injector, whose plates stay still with no tone (``make inject``).
+     - Rows search_function_tt and search_function, bench search at every corner. With the present blocks these rows have not yet been read from a completed extracted run, and they stay on the list of open items (see the design notes, path of the compiled sequencer). On the schematic at tt with the first detector and a settle count of 3, the search started at code 0 and found the trimmed code 4 (``signoff sim signoff/murmix.toml search --corner tt --schematic``). The mode-change record (``make modes``) ran before the injector was made to rest with no tone: its duty loop then oscillated, and the search with the tone held low ended on code 0 on the schematic and code 1 extracted instead of the pins' code 7. It has not been rerun on the present injector, whose plates stay still with no tone (``make inject``).
    * - S2
      - Each swap shares the hold's charge with a comparator input that sat at the live reading, which drags the held reading toward every code visited and can end the search 1 to 2 dB from the best code.
      - serious
@@ -173,7 +173,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - With its buffer's outputs held at vss the injector puts 40 fF from each RF pin to ground, which costs S11 and gain.
      - serious
      - With tone_en low every output device is off and each plate is held only by about 56 kohm of res_high_po to vss, so each pin sees the 27 fF coupling capacitor in series with the plate's junctions.
-     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``: each pin sees 3.4 to 4.2 fF with 62 to 80 kohm across it at 2 GHz over the four corners. Rows s11, conversion_gain and noise_figure with the injector attached at every corner and code (``signoff run signoff/murmix.toml``): INJECTROWS.
+     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``: each pin sees 3.4 to 4.2 fF with 62 to 80 kohm across it at 2 GHz over the four corners. With the injector attached and off, every earlier row is met in the ``.ci/run`` of the settle count of 8 (``signoff run signoff/murmix.toml``): worst S11 at the trimmed code -13.35 dB at ff_cold, gain 15.10 dB at ss_hot, noise estimate 11.35 dB at ss_hot, IF bandwidth 723.9 MHz at ss_hot.
    * - S4
      - At -20 dBm the transconductor nears cut-off on the tone, and the ranking of the codes could differ from that at -30 dBm.
      - serious
