@@ -190,7 +190,7 @@ A reset or search falling during a run returns the pins' code with the tone off 
      - 8 clocks (bit 0 at ff_cold)
      - ``make codestep``, extracted
 
-The rows of the search itself (the code found against the trimmed code, and the image rejection at the code found) have not yet been read from a completed extracted run with these blocks, and they are listed as open items.
+On the schematic at tt a search started at code 0 found the trimmed code 4, done rising 89 clocks after the release of reset with three codes replacing the held one, and the detector read 423 mV at code 4 against 430 to 569 mV at the other codes (``signoff sim signoff/murmix.toml search --corner tt --schematic``, 586 s of CPU). The rows of the search itself have not yet been read from a completed extracted run with these blocks, and they are listed as open items.
 
 Characteristics
 ---------------
