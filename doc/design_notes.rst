@@ -321,7 +321,7 @@ The first code-step record read the detector against a 1 mV band from 150 ns aft
 Path of the compiled sequencer
 ------------------------------
 
-The first ``.ci/run`` with the settle count of 8 ran from a folder whose name held capital letters, and ngspice lowercased the path in the d_cosim model's sim_args, so Icarus could not open the compiled sequencer. At three corners the search transient then ran its whole 2.2 us with no logic, about 30 minutes of CPU each, and failed for want of done. At ss_cold the ngspice process stopped after its operating point in a futex wait with the Icarus thread and used no CPU for 18 minutes, until it was ended by hand. The search bench now copies the compiled file into the folder where its deck runs, and the model names it there without a path. The mode-change record still names the file under $ROOT, so it runs only from a folder whose path is lower case.
+The first ``.ci/run`` with the settle count of 8 ran from a folder whose name held capital letters, and ngspice lowercased the path in the d_cosim model's sim_args, so Icarus could not open the compiled sequencer. At three corners the search transient then ran its whole 2.2 us with no logic, about 30 minutes of CPU each, and failed for want of done. At ss_cold the ngspice process stopped after its operating point in a futex wait with the Icarus thread and used no CPU for 18 minutes, until it was ended by hand. The search bench now copies the compiled file into the folder where its deck runs, and the model names it there without a path. The mode-change record includes the same view but is run by signoff in a folder of its own, where no compiled file is placed, so ``make modes`` cannot run until it gets the same copy step.
 
 Detector record with the tone injected
 ---------------------------------------

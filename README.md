@@ -73,7 +73,7 @@ Both install the pinned Python packages of requirements.txt first. `.ci/run` als
 
 `signoff` is the project's sign-off command and a tool that Murmix needs. It runs the benches at every corner of the specification and judges the figures. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending. `signoff/murmix.toml` holds every row of the specification on the whole circuit, and `signoff/murmix_core.toml` judges the drawn blocks: DRC, LVS, extraction and one row on each block alone.
 
-Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `bandedge`, `crossings`, `mismatch`, `lolevel`, `lowave`, `headroom`, `ifcap30`, `share`, `linearity`, `modelrecords` and `s11curve` (`make records` runs them all). `make plots` draws the layout pictures and, from the records in build/records, the curves of the datasheet; it installs matplotlib from doc/requirements.txt.
+Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `bandedge`, `crossings`, `mismatch`, `lolevel`, `lowave`, `headroom`, `ifcap30`, `share`, `linearity`, `modelrecords`, `s11curve`, `inject`, `detector`, `codestep` and `modes` (`make records` runs them all, and `modes` cannot run at present, see signoff/pending). `make plots` draws the layout pictures and, from the records in build/records, the curves of the datasheet; it installs matplotlib from doc/requirements.txt.
 
 ## Ports
 
