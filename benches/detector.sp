@@ -3,7 +3,7 @@
 .include rig.sp
 .include listen.sp
 .include trim.sp
-.options method=gear
+.options method=gear klu
 
 .param frf=1.2e9 tone=0 ftone=1.2e9
 Vtone tone_source 0 pulse(0 1.8 0 50p 50p {0.5/ftone-50p} {1/ftone})
@@ -20,6 +20,9 @@ if injected > 0
   alterparam arf = 0
 end
 set fourgridsize=4096
+* the step control keeps the trtol of 7 that ngspice would cut to 1 for the code models of the
+* sequencer's stand-in, as in every bench without them
+set xtrtol=7
 set step = 0
 while $step < 8
   alterparam code = $step
