@@ -121,9 +121,9 @@ codestep: layout
 	signoff sim $(MAIN) codestep --corner tt,ss_cold,ss_hot,ff_cold
 
 # the search's mode changes at tt: no tone, reset and search falling mid-search, the tone with search low.
-# each case is its own ngspice process, because icarus runs once in a process
+# measure.modes runs each case in its own ngspice process, because icarus runs once in a process
 modes: layout rtl
-	signoff sim $(MAIN) modes --corner tt --at case=1,2,3,4 -j 2
+	signoff sim $(MAIN) modes --corner tt
 
 # layout pictures through the klayout module, then the curves of the records in build/records
 plots: layout
