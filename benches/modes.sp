@@ -1,11 +1,11 @@
 * murmix search mode changes: no tone, reset and search falling mid-search, the tone with search low
 .include rig.sp
 .include ../spice/murmix_search.sp
-.options method=gear
+.options method=gear klu
 
 * case 1 no tone, 2 reset at the event, 3 search falling at the event, 4 search raised late.
 * the pins hold code 7, where the search bench starts at tt
-.param case=1 code=7 arf=0 ftone=1.2e9 released=25n event=400n raised=145n
+.param case=1 code=7 arf=0 ftone=1.2e9 released=25n event=700n raised=145n
 .param toned={case == 1 ? 0 : 1.8}
 .param reset_at={case == 2 ? event : 10u}
 .param search_from={case == 4 ? 0 : vdd}
@@ -35,19 +35,22 @@ set num_threads=1
 save v(done) v(late) v(code_q0) v(code_q1) v(code_q2) v(xdut.tone_en) v(xdut.det_en) v(rst_n) v(search)
 + v(if_p) v(if_n)
 
-* run length: the whole search, 100 ns past the event, or up to the first code step
+* run length: the whole search, 100 ns past the event while the first visit's code is on, or up to
+* the first compare of the pins' code with the tone. the step
+* control keeps the trtol of 7 that ngspice would cut to 1 for the code models, as in the search bench
+set xtrtol=7
 if case = 1
   stop when v(late) > 1.4
-  tran 10p 1.6u 0 10p
+  tran 10p 2.2u 0 20p
 end
 if case = 2
-  tran 10p 500n 0 10p
+  tran 10p 800n 0 20p
 end
 if case = 3
-  tran 10p 500n 0 10p
+  tran 10p 800n 0 20p
 end
 if case = 4
-  tran 10p 310n 0 10p
+  tran 10p 510n 0 20p
 end
 
 let pin0 = pins - 2 * floor(pins / 2)
@@ -86,7 +89,8 @@ if (case eq 2) or (case eq 3)
   print code_before code_after tone_en_after det_en_after back_ns
 end
 
-* the 400 MHz line of the if over one clock period, idle before search rises and at the pins' code in warm-up
+* the 400 MHz line of the if over one clock period, idle before search rises, and at the pins' code
+* with the tone on, 100 ns after the tone starts and before its first compare
 if case = 4
   let ifd = v(if_p) - v(if_n)
   let angle = 2 * pi * 400e6 * time
@@ -94,11 +98,11 @@ if case = 4
   let ifd_cos = ifd * cos(angle)
   meas tran idle_sin avg ifd_sin from=120n to=140n
   meas tran idle_cos avg ifd_cos from=120n to=140n
-  meas tran search_sin avg ifd_sin from=290n to=310n
-  meas tran search_cos avg ifd_cos from=290n to=310n
+  meas tran search_sin avg ifd_sin from=490n to=510n
+  meas tran search_cos avg ifd_cos from=490n to=510n
   meas tran idle_tone_en avg v(xdut.tone_en) from=120n to=140n
-  meas tran search_tone_en avg v(xdut.tone_en) from=290n to=310n
-  let window = (time gt 290n) * (time lt 310n)
+  meas tran search_tone_en avg v(xdut.tone_en) from=490n to=510n
+  let window = (time gt 490n) * (time lt 510n)
   let search_code = vecmax(applied * window)
   let idle_if400_mv = 2e3 * sqrt(idle_sin^2 + idle_cos^2)
   let search_if400_mv = 2e3 * sqrt(search_sin^2 + search_cos^2)

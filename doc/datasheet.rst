@@ -121,13 +121,16 @@ With search high the sequencer (rtl/murmix_search.sv) picks the notch code from 
 
 The search runs as follows.
 
-1. search is synchronised to clk over two edges. On the next edge the pins' code is taken as the start and best code, and tone_en and det_en rise.
-2. After a warm-up of 8 clocks the hold samples det for 2 clocks, so the pins' code is held first, and a missing tone leaves it in place.
-3. The other seven codes follow in a Gray order from the start, one bank bit a step. Each code settles for 8 clocks, a count taken from the code-step record, and is then compared with the held reading twice, the second time with the comparator's inputs swapped.
-4. A code replaces the held one only when both compares say it is lower, and its reading is then sampled for 2 clocks.
-5. After the seventh code the best code is applied, tone_en and det_en fall, and done rises.
+1. search is synchronised to clk over two edges. On the next edge the pins' code is taken as the start and best code, and det_en rises with the tone still off.
+2. After a warm-up of 8 clocks the hold samples det for 2 clocks: the baseline, the reading with no tone.
+3. tone_en rises, and after 8 clocks the pins' code with the tone is compared with the baseline twice, the second time with the comparator's inputs swapped. If both compares say lower, there is no tone: the pins' code stays, det_en falls and done rises. Otherwise the pins' code is held for 2 clocks.
+4. The other seven codes follow in a Gray order from the start, one bank bit a step. Each code settles for 8 clocks, a count taken from the code-step record, and is then compared with the held reading twice, the second time with the inputs swapped.
+5. A code replaces the held one only when both compares say it is lower, and its reading is then sampled for 2 clocks.
+6. After the seventh code the best code is applied, tone_en and det_en fall, and done rises.
 
-A reset or search falling during a run returns the pins' code with the tone off at once, without a clock. From the release of rst_n, with search high, done rises on rising edge 13 + 7 (8 + 2) + 2 w, where w is the number of codes that replaced the held one (0 to 7). That is 83 to 97 clocks, 1.66 to 1.94 us at 50 MHz.
+With no tone every reading is the baseline, and the decision block's own bias then decides each compare. If that bias says lower, step 3 ends the search; if it does not, no visit can replace the pins' code. Either way the pins' code stays.
+
+A reset or search falling during a run returns the pins' code with the tone off at once, without a clock. From the release of rst_n, with search high and a tone, done rises on rising edge 25 + 7 (8 + 2) + 2 w, where w is the number of codes that replaced the held one (0 to 7). That is 95 to 109 clocks, 1.90 to 2.18 us at 50 MHz. With no tone and the bias saying lower, done rises on edge 23.
 
 .. list-table:: Search ports
    :header-rows: 1

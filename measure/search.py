@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model import deck
@@ -50,6 +51,14 @@ def image_rejection_db(log: Path) -> float:
     return ToneRun(tables, "2000", 2.0e9).gain_db - ToneRun(tables, "1200", 1.2e9).gain_db
 
 
+def conversion(folder: Path, name: str, code: int, header: Path, netlist: Path) -> None:
+    """The conversion bench at one code, in a folder of its own."""
+    run = folder / name
+    run.mkdir(exist_ok=True)
+    edit = lambda text: with_code(code, text)
+    deck.run(deck.build(BENCHES / "searchconversion.sp", run, CELLS, header, netlist, edit))
+
+
 def simulate(folder: Path) -> None:
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -67,19 +76,20 @@ def simulate(folder: Path) -> None:
     shutil.copy(compiled, folder / "murmix_search")
     search = deck.build(BENCHES / "search.sp", folder, CELLS, header, netlist,
                         lambda text: with_code(start, text))
-    search_log = deck.run(search, minutes=40)
-    (folder / "search.txt").write_text(search_log)
 
-    # conversion at the code found and at the trimmed code, once where they are the same code
-    found = int(round(value(search_log, "code", "search log")))
-    for name, code in (("found", found), ("trimmed", trim)):
-        run = folder / name
-        run.mkdir(exist_ok=True)
-        if name == "trimmed" and code == found:
-            shutil.copy(folder / "found" / "searchconversion.log", run / "searchconversion.log")
-            continue
-        edit = lambda text, code=code: with_code(code, text)
-        deck.run(deck.build(BENCHES / "searchconversion.sp", run, CELLS, header, netlist, edit))
+    # the conversion at the trimmed code needs only the trim, so its ngspice process runs beside
+    # the search's for its first minutes, which takes it off the end of the bench
+    with ThreadPoolExecutor(1) as pool:
+        trimmed = pool.submit(conversion, folder, "trimmed", trim, header, netlist)
+        search_log = deck.run(search, minutes=40)
+        (folder / "search.txt").write_text(search_log)
+        found = int(round(value(search_log, "code", "search log")))
+        if found != trim:
+            conversion(folder, "found", found, header, netlist)
+        trimmed.result()
+    if found == trim:
+        (folder / "found").mkdir(exist_ok=True)
+        shutil.copy(folder / "trimmed" / "searchconversion.log", folder / "found" / "searchconversion.log")
     (folder / "codes.txt").write_text(f"trim {trim}\nstart {start}\n")
 
 
@@ -106,6 +116,7 @@ def measure(folder: Path) -> dict:
         # rising clock edges from the first after reset release (30 ns) to the one that raises done
         "done_clocks": round((value(text, "done_ns", "search log") + 25.0 - 10.0) / 20.0),
     }
+    result["det_baseline_mv"] = value(text, "baseline_det_mv", "search log")
     result.update({f"det_code{code}_mv": det[code] for code in range(8)})
     result["cpu_s"] = used.ru_utime + used.ru_stime
     return result

@@ -37,6 +37,8 @@ module murmix_search #(
   logic [2:0] applied;
   logic lower;
   logic measuring;
+  logic toning;
+  logic checked;
   logic holding;
   logic swapped;
   logic finished;
@@ -63,12 +65,16 @@ module murmix_search #(
       applied <= 3'd0;
       lower <= 1'b0;
       measuring <= 1'b0;
+      toning <= 1'b0;
+      checked <= 1'b0;
       holding <= 1'b0;
       swapped <= 1'b0;
       finished <= 1'b0;
     end else if (!running) begin
       state <= IDLE;
       measuring <= 1'b0;
+      toning <= 1'b0;
+      checked <= 1'b0;
       holding <= 1'b0;
       swapped <= 1'b0;
       finished <= 1'b0;
@@ -81,10 +87,13 @@ module murmix_search #(
           visit <= 3'd0;
           count <= 4'(WARM - 1);
           measuring <= 1'b1;
+          toning <= 1'b0;
+          checked <= 1'b0;
           state <= WARMUP;
         end
 
-        // tone and detector start, the pins' code on the notch
+        // the detector starts with the tone off, the pins' code on the notch; its reading with
+        // no tone is then held as the baseline
         WARMUP:
           if (count != 0) count <= count - 1'b1;
           else begin
@@ -93,12 +102,17 @@ module murmix_search #(
             state <= HOLD;
           end
 
-        // the hold follows the reading of the best code so far
+        // the hold follows the baseline, then the reading of the best code so far
         HOLD:
           if (count != 0) count <= count - 1'b1;
           else begin
             holding <= 1'b0;
-            if (visit == 3'd7) begin
+            if (!checked) begin
+              // the tone starts, and the pins' code settles as a visit would
+              toning <= 1'b1;
+              count <= 4'(SETTLE - 1);
+              state <= STEP;
+            end else if (visit == 3'd7) begin
               measuring <= 1'b0;
               finished <= 1'b1;
               state <= FINISH;
@@ -124,7 +138,21 @@ module murmix_search #(
         // inputs swapped: low when the live reading is lower
         SECOND: begin
           swapped <= 1'b0;
-          if (lower && !cmp) begin
+          if (!checked) begin
+            // the pins' code with the tone against the baseline: the tone is present unless both
+            // compares say lower. with no tone, any bias of the decision either ends the search
+            // here or keeps every visit from replacing the pins' code
+            checked <= 1'b1;
+            if (lower && !cmp) begin
+              measuring <= 1'b0;
+              finished <= 1'b1;
+              state <= FINISH;
+            end else begin
+              count <= 4'(TAKE - 1);
+              holding <= 1'b1;
+              state <= HOLD;
+            end
+          end else if (lower && !cmp) begin
             best <= applied;
             count <= 4'(TAKE - 1);
             holding <= 1'b1;
@@ -153,7 +181,7 @@ module murmix_search #(
   wire active = search && running && state != IDLE;
 
   assign code = active ? applied : pins;
-  assign tone_en = active && measuring;
+  assign tone_en = active && measuring && toning;
   assign det_en = active && measuring;
   assign sample = active && holding;
   assign swap = active && swapped;
