@@ -55,3 +55,59 @@ def test_with_code_sets_the_pins_before_end():
     assert "/project/build" in with_code(5, "title\nA1 x y m\n.model m d(path=\"$ROOT/build\")\n.end\n", ("$ROOT", "/project"))
     with pytest.raises(BenchError, match="exactly once"):
         with_code(5, "title\n.end\n", ("$ROOT", "/project"))
+
+
+def fake_benches(monkeypatch, tmp_path, trim, found):
+    """simulate() with ngspice replaced: each deck's log names the deck and the code it was given."""
+    import measure.search as search
+
+    compiled = tmp_path / "root" / "build" / "rtl" / "murmix_search"
+    compiled.parent.mkdir(parents=True)
+    compiled.write_text("compiled")
+    monkeypatch.setattr(search.deck, "ROOT", tmp_path / "root")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    runs = []
+
+    def build(source, folder, cells, header, netlist, edit=None):
+        text = edit(f"{source.stem}\n.end\n") if edit else f"{source.stem}\n.end\n"
+        deck = folder / f"{source.stem}.sp"
+        deck.write_text(text)
+        return deck
+
+    def run(deck, minutes=20):
+        text = deck.read_text()
+        runs.append((deck.parent.name, deck.stem, text))
+        if deck.stem == "searchtrim":
+            log = f"code = {trim}\n"
+        elif deck.stem == "search":
+            log = f"code = {found}\n"
+        else:
+            log = f"conversion {text.split('code=')[1].split()[0]}\n"
+        deck.with_suffix(".log").write_text(log)
+        return log
+
+    monkeypatch.setattr(search.deck, "build", build)
+    monkeypatch.setattr(search.deck, "run", run)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    search.simulate(folder)
+    return folder, runs
+
+
+def test_simulate_reuses_the_trimmed_conversion(monkeypatch, tmp_path):
+    folder, runs = fake_benches(monkeypatch, tmp_path, trim=3, found=3)
+    conversions = [run for run in runs if run[1] == "searchconversion"]
+    assert [run[0] for run in conversions] == ["trimmed"]
+    assert (folder / "found" / "searchconversion.log").read_text() == "conversion 3\n"
+    assert (folder / "codes.txt").read_text() == "trim 3\nstart 7\n"
+    assert (folder / "murmix_search").read_text() == "compiled"
+    assert ".param code=7" in (folder / "search.sp").read_text()
+
+
+def test_simulate_runs_both_codes_when_they_differ(monkeypatch, tmp_path):
+    folder, runs = fake_benches(monkeypatch, tmp_path, trim=5, found=4)
+    assert sorted(run[0] for run in runs if run[1] == "searchconversion") == ["found", "trimmed"]
+    assert (folder / "found" / "searchconversion.log").read_text() == "conversion 4\n"
+    assert (folder / "trimmed" / "searchconversion.log").read_text() == "conversion 5\n"
+    assert (folder / "codes.txt").read_text() == "trim 5\nstart 1\n"
