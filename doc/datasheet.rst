@@ -193,7 +193,36 @@ A reset or search falling during a run returns the pins' code with the tone off 
      - 8 clocks (bit 0 at ff_cold)
      - ``make codestep``, extracted
 
-On the schematic at tt a search started at code 0 found the trimmed code 4, done rising 89 clocks after the release of reset with three codes replacing the held one, and the detector read 423 mV at code 4 against 430 to 569 mV at the other codes (``signoff sim signoff/murmix.toml search --corner tt --schematic``, 586 s of CPU). The rows of the search itself have not yet been read from a completed extracted run with these blocks, and they are listed as open items.
+.. list-table:: Search on the whole circuit, core extracted
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value over the four corners
+     - Source
+   * - Code found against the trimmed code's image rejection, search_function
+     - -0.13 dB (ff_cold) to 0 dB, at least -0.5 dB
+     - ``signoff run signoff/murmix.toml``, bench search
+   * - Image rejection at the code found, search_image_rejection
+     - 20.87 dB (ss_cold) to 22.68 dB, at least 10 dB
+     - the same
+   * - Clocks from the release of reset to done
+     - 101 to 105
+     - the same
+   * - Detector, no-tone baseline
+     - 0.58 to 102.5 mV
+     - the same
+   * - Detector, lowest reading above the baseline with the tone
+     - 237 mV (ss_hot) to 399 mV
+     - the same
+   * - No tone: code and done
+     - the pins' code, done on clock 23
+     - ``make modes``, tt
+   * - Reset or search falling mid-search: pins' code back
+     - 1.06 ns
+     - the same
+
+The search started four codes from the trim found the trimmed code at tt, ss_cold and ss_hot, and at ff_cold code 4, whose reading was 0.35 mV below the trimmed code 5's. Each corner's codes, readings and CPU time are in the records.
 
 Characteristics
 ---------------

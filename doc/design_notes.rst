@@ -316,7 +316,7 @@ With tone_en high and the tone pin held low, the duty loop and the NAND formed a
 Settle count
 ------------
 
-The first code-step record read the detector against a 1 mV band from 150 ns after power-up, and gave up to 200 ns at ff_cold. Much of that was the start-up of the detector and the duty loop, and the rest the detector's ripple at 800 MHz, 3.1 mV peak to peak at ff_cold, which a band of 1 mV read as unsettled. The record now steps the code 390 ns after power-up and reads the detector only at the falling clock edges where the comparator decides, which is what the search sees. It gives 8 clocks, set by a bit-0 step at ff_cold (``make codestep``), so the search takes 83 to 97 clocks from the release of reset.
+The first code-step record read the detector against a 1 mV band from 150 ns after power-up, and gave up to 200 ns at ff_cold. Much of that was the start-up of the detector and the duty loop, and the rest the detector's ripple at 800 MHz, 3.1 mV peak to peak at ff_cold, which a band of 1 mV read as unsettled. The record now steps the code 390 ns after power-up and reads the detector only at the falling clock edges where the comparator decides, which is what the search sees. It gives 8 clocks, set by a bit-0 step at ff_cold (``make codestep``), so the search took 83 to 97 clocks from the release of reset, before the tone check below added 12.
 
 Path of the compiled sequencer
 ------------------------------
@@ -327,3 +327,15 @@ Detector record with the tone injected
 ---------------------------------------
 
 The detector record first ran the injected tone with the rig's -30 dBm RF tone still on, since a parameter given on the command line does not reach a source that another parameter sets. The deck now turns the RF source off itself when the tone is injected.
+
+Time step of the search bench
+-----------------------------
+
+The search transient took about 30 minutes of CPU a corner extracted, and held CI near an hour. Its time step was not set by the circuit: once a code model is in the circuit (here the sequencer's d_cosim and its bridges), ngspice cuts the step control's trtol from its default of 7 to 1 for the whole circuit, so every analog node was held to a seventh of the truncation error that the other benches allow. Over the first 40 ns at tt, extracted, the run took 5834 time points with trtol at 1 and a 10 ps limit, and 2912 with trtol back at 7 and a 20 ps limit (31 steps a LO period), 2.4 times fewer; the KLU solver took another fifth off the time of each point. The search, mode-change and detector benches now set trtol back to 7 with ngspice's xtrtol variable and use KLU. The code-step record, which has no code model, already ran at 7. On the whole search bench at tt, extracted, the CPU time fell from 2233 s to 1060 s (``signoff sim signoff/murmix.toml search --corner tt``, before and after). Both runs found the trimmed code 3 in 89 clocks; the readings moved by -8.6 to +4.8 mV between them, and the gap between the two lowest codes, 3 and 4, was 4.0 mV at trtol 1 and 6.7 mV at 7.
+
+Search with no tone
+-------------------
+
+With the present injector at rest, the mode-change record's search with the tone pin held low ended on code 3 with done high, not on the pins' code 7, and done rose after 1926 ns, which means that every one of the seven visits replaced the held code (``make modes``, core extracted). With no tone the detector reads the same at every code: 22.48 mV at codes 0 and 1 in the detector bench, and 22.60 to 22.61 mV at each compare of the search, where the hold sat at 22.16 to 22.17 mV and the two followers' outputs 0.016 to 0.023 mV apart. The swapped compares cancel the comparator's offset, but not a bias of the whole decision path, and at a flat input that bias said lower in both compares every time. The plan's reasoning, that the pins' code is held first and a flat response leaves it, holds only while the bias of the decision leans the other way, which mismatch can give either sign (its decision error spans -3.2 to +1.0 mV over 30 samples at tt).
+
+The sequencer now checks for the tone before it searches. The detector starts with the tone off, and the hold takes that baseline. The tone then starts, and the pins' code with the tone is compared with the baseline twice with the inputs swapped. If both compares say lower there is no tone, and the search ends on the pins' code with done high. If the bias leans the other way the check passes, but then no visit can replace the pins' code, since a visit needs both compares to say lower; so the pins' code stays for either sign of the bias. With the tone every code reads at least 237 mV above the baseline (ss_hot, ``signoff sim signoff/murmix.toml search --corner tt,ss_cold,ss_hot,ff_cold``, extracted), far beyond any bias. The check costs 12 clocks, so a search takes 95 to 109 clocks. With it the no-tone case keeps code 7 and ends on rising edge 23 (``make modes``), and the searches at the four corners find the same codes as before.

@@ -163,7 +163,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - The search rows cannot fail when the search does nothing: every deck drives the code pins with the trimmed code, which a search started there keeps, and every code gives more than 10 dB.
      - serious
      - The search bench drives the pins with the trimmed code with bit 2 inverted, so a search that never replaces the held code ends four codes from the trim, and the rows hold the code found within 0.5 dB of the trimmed code's rejection.
-     - Rows search_function_tt and search_function, bench search at every corner. With the present blocks these rows have not yet been read from a completed extracted run, and they stay on the list of open items (see the design notes, path of the compiled sequencer). On the schematic at tt the present design, started at code 0, found the trimmed code 4 in 89 clocks, with 22.5 dB of rejection and readings from 423 mV at code 4 to 569 mV at code 0 (``signoff sim signoff/murmix.toml search --corner tt --schematic``). The mode-change record (``make modes``) ran before the injector was made to rest with no tone: its duty loop then oscillated, and the search with the tone held low ended on code 0 on the schematic and code 1 extracted instead of the pins' code 7. It has not been rerun on the present injector, whose plates stay still with no tone (``make inject``).
+     - Rows search_function_tt and search_function, bench search at every corner. Started at codes 7, 6, 6 and 1 at tt, ss_cold, ss_hot and ff_cold, the search found codes 3, 2, 2 and 4 against trimmed codes 3, 2, 2 and 5, 0 dB to -0.13 dB from the trimmed code's rejection (``signoff sim signoff/murmix.toml search --corner tt,ss_cold,ss_hot,ff_cold``, core extracted). The mode-change record with no tone first showed that a flat response did not leave the pins' code: every visit replaced it, through the bias of the decision path. The sequencer now checks the tone against a no-tone baseline before it searches, and the same case keeps the pins' code 7 with done high (``make modes``; see the design notes, search with no tone).
    * - S2
      - Each swap shares the hold's charge with a comparator input that sat at the live reading, which drags the held reading toward every code visited and can end the search 1 to 2 dB from the best code.
      - serious
@@ -178,7 +178,7 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - At -20 dBm the transconductor nears cut-off on the tone, and the ranking of the codes could differ from that at -30 dBm.
      - serious
      - The injected tone is set near -25 dBm of equivalent image, and the detector's gain is set for the residuals that the eight codes give at that level.
-     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``: the injected tone gives -24.7, -24.9, -24.8 and -25.3 dBm of equivalent image at tt, ss_cold, ss_hot and ff_cold, and the square wave gives 0.17 to 0.42 dB more IF than a sine of its fundamental. The detector's eight readings at -20, -25 and -30 dBm (``make detector``) have not yet been run on the present blocks.
+     - ``signoff sim signoff/murmix.toml inject --corner C --schematic``: the injected tone gives -24.7, -24.9, -24.8 and -25.3 dBm of equivalent image at tt, ss_cold, ss_hot and ff_cold, and the square wave gives 0.17 to 0.42 dB more IF than a sine of its fundamental. The detector's eight readings at -20, -25 and -30 dBm from the RF source, and with the injected tone, are lowest at the trimmed code at every level, at tt and at ff_cold (``make detector``, core extracted; see the records, detector readings).
    * - S5
      - With the sequencer between the code pins and the notch, the weak pull-downs on the notch inputs no longer hold an open pin, which then floats at a logic input.
      - serious

@@ -711,6 +711,111 @@ Injected tone
      - 245
      - 295
 
+Detector readings
+~~~~~~~~~~~~~~~~~
+
+``make detector``, core extracted: the detector's settled reading at each code, 110 to 120 ns after the code is set, with a 1.2 GHz image of -20, -25 and -30 dBm from the RF source (a sine), and then with the RF source silent and the square tone injected through murmix_inject. The trimmed code is 3 at tt and 5 at ff_cold. At every level, and with the injected tone, the lowest reading is at the trimmed code, so the ranking of the codes does not change between -30 and -20 dBm. At tt codes 3 and 4 read within 0.2 to 4.5 mV of each other, and at ff_cold codes 4, 5 and 6 within 4.6 mV with the injected tone. The injected tone reads from 14 to 37 mV above the -25 dBm sine at tt, and from 40 mV below to 52 mV above it at ff_cold: its level is near -25 dBm of equivalent image, but its residual is not that of a sine at every code, since its harmonics also reach the IF. The detector ran with the step control's trtol at 7 (see the design notes, time step of the search bench).
+
+.. list-table:: tt, trimmed code 3
+   :header-rows: 1
+   :widths: 36 8 8 8 8 8 8 8 8
+
+   * - det (mV) at code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - image from the source, -20 dBm
+     - 692.9
+     - 610.3
+     - 545.0
+     - 516.3
+     - 520.8
+     - 552.8
+     - 591.0
+     - 630.2
+   * - image from the source, -25 dBm
+     - 514.3
+     - 425.7
+     - 355.5
+     - 323.6
+     - 324.9
+     - 355.2
+     - 394.3
+     - 436.0
+   * - image from the source, -30 dBm
+     - 311.3
+     - 234.6
+     - 182.5
+     - 160.7
+     - 160.9
+     - 180.3
+     - 207.7
+     - 239.8
+   * - injected square tone
+     - 528.8
+     - 445.6
+     - 384.1
+     - 359.2
+     - 361.7
+     - 387.8
+     - 421.1
+     - 457.8
+
+.. list-table:: ff_cold, trimmed code 5
+   :header-rows: 1
+   :widths: 36 8 8 8 8 8 8 8 8
+
+   * - det (mV) at code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - image from the source, -20 dBm
+     - 785.2
+     - 711.4
+     - 640.6
+     - 586.4
+     - 555.3
+     - 553.0
+     - 567.8
+     - 593.9
+   * - image from the source, -25 dBm
+     - 628.8
+     - 551.6
+     - 477.1
+     - 416.1
+     - 375.9
+     - 368.1
+     - 382.3
+     - 410.7
+   * - image from the source, -30 dBm
+     - 444.9
+     - 362.6
+     - 285.1
+     - 226.2
+     - 189.4
+     - 181.3
+     - 192.1
+     - 216.3
+   * - injected square tone
+     - 588.6
+     - 511.3
+     - 462.7
+     - 438.9
+     - 424.3
+     - 419.8
+     - 421.2
+     - 432.4
+
 Code step
 ~~~~~~~~~
 
@@ -741,7 +846,107 @@ Code step
      - 2
      - 8
 
+Search
+~~~~~~
+
+``signoff sim signoff/murmix.toml search --corner tt,ss_cold,ss_hot,ff_cold``, core extracted, the same bench and figures as the search rows of ``signoff run signoff/murmix.toml``. Each corner runs the short AC trim, the search transient with the sequencer's RTL in the loop and the pins at the trimmed code with bit 2 inverted, and the conversion bench at the code found and at the trimmed code. The readings are those of det 10 ns before each compare, and the baseline that of det with the tone off, held before the tone check. At ff_cold codes 4 and 5 read 0.35 mV apart, within the decision error, and the search kept code 4, 0.13 dB below the trimmed code. The CPU time is that of the whole bench, with the two conversion runs one after the other; the bench now runs the trimmed code's conversion beside the search transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - trimmed code
+     - 3
+     - 2
+     - 2
+     - 5
+   * - start code on the pins
+     - 7
+     - 6
+     - 6
+     - 1
+   * - code found
+     - 3
+     - 2
+     - 2
+     - 4
+   * - image rejection at the code found (dB)
+     - 22.68
+     - 20.87
+     - 21.34
+     - 22.35
+   * - against the trimmed code (dB)
+     - 0.00
+     - 0.00
+     - 0.00
+     - -0.13
+   * - rising clock edge of done after reset release
+     - 101
+     - 103
+     - 105
+     - 103
+   * - baseline, no tone (mV)
+     - 22.55
+     - 48.06
+     - 102.46
+     - 0.58
+   * - det at code 0 (mV)
+     - 516.9
+     - 349.0
+     - 428.6
+     - 566.6
+   * - det at code 1 (mV)
+     - 429.9
+     - 306.0
+     - 363.1
+     - 492.3
+   * - det at code 2 (mV)
+     - 365.1
+     - 294.2
+     - 339.1
+     - 437.3
+   * - det at code 3 (mV)
+     - 339.6
+     - 310.0
+     - 353.2
+     - 413.0
+   * - det at code 4 (mV)
+     - 345.4
+     - 336.3
+     - 384.6
+     - 399.6
+   * - det at code 5 (mV)
+     - 376.2
+     - 367.6
+     - 428.1
+     - 399.9
+   * - det at code 6 (mV)
+     - 415.9
+     - 394.7
+     - 467.9
+     - 403.8
+   * - det at code 7 (mV)
+     - 456.8
+     - 422.5
+     - 512.0
+     - 418.0
+   * - CPU of the bench (s)
+     - 1138
+     - 1114
+     - 1147
+     - 1469
+
 Mode changes
 ~~~~~~~~~~~~
 
-``make modes`` at tt, run before the injector was made to rest with no tone, so its first line is that of the earlier injector. The pins carry code 7. With reset held low, or search falling, at 400 ns, the pins' code is back on code_q about 1.06 ns later, and tone_en and det_en are low. With the tone running and search low, the 400 MHz line at the IF is 0.21 uV against 18.44 mV in the warm-up of a search at the same code, 98.8 dB below. With the tone pin held low the earlier injector's duty loop oscillated at about 90 MHz, and the search ended on code 1 instead of code 7 with done high. The record has not been rerun on the present injector.
+``make modes`` at tt, core extracted; the pins carry code 7, where the search bench starts at tt. Each case runs in its own ngspice process.
+
+- No tone, the tone pin held low with search high: the search ended on the pins' code 7 with done high 446 ns after the release of reset, on rising edge 23, where the tone check ends, and tone_en low (see the design notes, search with no tone). Before that check the same case ended on code 3, after every visit had replaced the held code.
+- Reset held low at 700 ns, while the search's first visit had code 6 on the notch: code_q was back at the pins' code 7 1.06 ns later, with tone_en and det_en low.
+- search falling at 700 ns: the same, 1.06 ns.
+- The tone running with search low: the 400 MHz line at the IF is 0.57 uV, against 18.63 mV at the same code with the search's tone on, 100 ns after tone_en rises; 90.3 dB below.

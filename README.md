@@ -45,12 +45,14 @@ Figures from `signoff run signoff/murmix.toml` (extracted: the four core blocks 
 | Quad DC current over RF peak (own row) | at least 1.5 | 1.85 | 1.58 at ff_cold | quadcurrent |
 | Trimmed code (own row) | 1 to 6 | 3 | 2 at the slow corners, 5 at ff_cold | s11 |
 | Model gain against transistors, tt | within 1 dB | 0.24 dB | | model |
+| Start-up search: code found against the trimmed code | at least -0.5 dB | 0 dB | -0.13 dB at ff_cold | search |
+| Start-up search: image rejection at the code found | at least 10 dB (13 dB stretch) | 22.7 dB | 20.9 dB at ss_cold | search |
 | Input third-order intercept | | -9.7 dBm | -9.9 dBm at ff_cold | twotone, `make linearity` |
 | Input 1 dB compression | | -18.6 dBm | -19.0 dBm at ff_cold | compression, `make linearity` |
 
-The table predates the start-up search's blocks. With them attached and off, the ``.ci/run`` of the present design (in which the search bench itself did not run, see below) met every earlier row: worst gain 15.10 dB and noise estimate 11.35 dB at ss_hot, image rejection 20.87 dB at ss_cold, S11 at the trimmed code -13.35 dB at ff_cold (-9.8 dB at code 0), IF bandwidth 723.9 MHz at ss_hot, and the worst LO line 34.0 dB over 30 samples at tt. The search's own block rows were met there too: detector slope at least 22.0 mV/dB (ss_cold), detector settling at most 33.8 ns (ss_hot), detector off current at most 0.00015 uA, hold movement over 16 swaps at most 0.069 mV (ss_cold), and decision error at most 3.23 mV over 30 samples at tt, all on the schematic, since these blocks are not drawn.
+The rows above the start-up search predate its blocks. With them attached and off, the ``.ci/run`` of the design before the tone check (below) met every earlier row: worst gain 15.10 dB and noise estimate 11.35 dB at ss_hot, image rejection 20.87 dB at ss_cold, S11 at the trimmed code -13.35 dB at ff_cold (-9.8 dB at code 0), IF bandwidth 723.9 MHz at ss_hot, and the worst LO line 34.0 dB over 30 samples at tt. The search's own block rows were met there too: detector slope at least 22.0 mV/dB (ss_cold), detector settling at most 33.8 ns (ss_hot), detector off current at most 0.00015 uA, hold movement over 16 swaps at most 0.069 mV (ss_cold), and decision error at most 3.23 mV over 30 samples at tt, all on the schematic, since these blocks are not drawn.
 
-The start-up search (datasheet, start-up search) runs on transistors with its sequencer's RTL in ngspice's d_cosim under Icarus. Its three rows are still on the list of open items: the search bench has not yet completed an extracted run with the present blocks, and it holds CI above 30 minutes.
+The start-up search (datasheet, start-up search) runs on transistors with its sequencer's RTL in ngspice's d_cosim under Icarus. Started four codes from the trim, it found the trimmed code at tt, ss_cold and ss_hot, and at ff_cold the next code, 0.13 dB lower, in 101 to 105 clocks of 50 MHz (`signoff sim signoff/murmix.toml search --corner tt,ss_cold,ss_hot,ff_cold`, extracted). With no tone it keeps the pins' code, since the sequencer checks the tone against a no-tone baseline first (`make modes`). The search bench takes 1114 to 1469 s of CPU a corner, and holds CI above 30 minutes on 8 cores (signoff/pending).
 
 The noise estimate takes the front end's noise at 2.0 GHz once and at 1.2 GHz through the image conversion gain, averages the quad and IF stage over 16 phases of the LO cycle, and takes the source at 290 K. The design keeps the image-rejection redesign's notch and brings the noise back under the 12 dB stretch row at every corner: switches of 20 um at l = 0.3 for less flicker noise and more gain, the LO common mode about 0.08 V lower for headroom at the LO peak, and an IF load of about 750 ohm whose load node is bootstrapped from its follower, so that the resistor ahead of the followers could fall to a third with the IF band widened. The targets of this step and of the two designs before it are compared in doc/records.rst, with the trials in the design notes. The gain spread between tt and ss_hot (2.1 dB against a 1.4 dB target) and S11 at code 0 at ff_cold (-9.4 dB against -10 dB) are the targets still missed.
 
@@ -58,7 +60,7 @@ The real-number model (model/murmix.sv) takes its parameters from block runs at 
 
 The drawn core, `signoff run signoff/murmix_core.toml`, ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match on all four blocks, and their own rows met at every corner.
 
-`signoff run signoff/murmix.toml` ends SIGNOFF OPEN, because signoff/pending holds the rows of the start-up search, not yet read with the present blocks, and of its logic, which is not built yet, and one listed miss: the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (18.0 dB at worst with the slip). Every other row and fault passes. The slip is caught by trim_range, by the model's notch table (model_notch_bottom) and by the drawn notch's notch_bottom.
+`signoff run signoff/murmix.toml` ends SIGNOFF OPEN, because signoff/pending holds the rows of the search's logic, which is not built yet, and one listed miss: the end-capacitor slip, which the bank absorbs so that image rejection does not catch it (18.0 dB at worst with the slip). Every other row and fault passes. The slip is caught by trim_range, by the model's notch table (model_notch_bottom) and by the drawn notch's notch_bottom.
 
 ## Set-up and use
 
@@ -73,7 +75,7 @@ Both install the pinned Python packages of requirements.txt first. `.ci/run` als
 
 `signoff` is the project's sign-off command and a tool that Murmix needs. It runs the benches at every corner of the specification and judges the figures. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending. `signoff/murmix.toml` holds every row of the specification on the whole circuit, and `signoff/murmix_core.toml` judges the drawn blocks: DRC, LVS, extraction and one row on each block alone.
 
-Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `bandedge`, `crossings`, `mismatch`, `lolevel`, `lowave`, `headroom`, `ifcap30`, `share`, `linearity`, `modelrecords`, `s11curve`, `inject`, `detector`, `codestep` and `modes` (`make records` runs them all, and `modes` cannot run at present, see signoff/pending). `make plots` draws the layout pictures and, from the records in build/records, the curves of the datasheet; it installs matplotlib from doc/requirements.txt.
+Longer runs are make targets whose results are kept in doc/records.rst: `make codesweep`, `bandedge`, `crossings`, `mismatch`, `lolevel`, `lowave`, `headroom`, `ifcap30`, `share`, `linearity`, `modelrecords`, `s11curve`, `inject`, `detector`, `codestep` and `modes` (`make records` runs them all). `make plots` draws the layout pictures and, from the records in build/records, the curves of the datasheet; it installs matplotlib from doc/requirements.txt.
 
 ## Ports
 
