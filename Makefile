@@ -35,8 +35,23 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null
 
+# the other configurations run beside the main one at a lower priority, so that they take the cores
+# that its longest benches leave idle; their reports follow the main one's
+OTHERS := $(filter-out $(MAIN),$(CONFIGS))
 signoff: layout rtl
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; rm -f $(OTHERS:signoff/%.toml=build/logs/%.txt) $(OTHERS:signoff/%.toml=build/logs/%.rc)
+	@for config in $(OTHERS); do \
+	  name=$$(basename $$config .toml); \
+	  (nice -n 10 signoff run $$config > build/logs/$$name.txt 2>&1; echo $$? > build/logs/$$name.rc) & \
+	done; \
+	status=0; echo "signoff run $(MAIN)"; signoff run $(MAIN) || status=1; \
+	wait; \
+	for config in $(OTHERS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "signoff run $$config"; cat build/logs/$$name.txt || status=1; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # recorded runs, outside CI
 CROSSINGS := signoff/records/crossings.toml
