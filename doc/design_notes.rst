@@ -321,7 +321,7 @@ The first code-step record read the detector against a 1 mV band from 150 ns aft
 Path of the compiled sequencer
 ------------------------------
 
-The first ``.ci/run`` with the settle count of 8 ran from a folder whose name held capital letters, and ngspice lowercased the path in the d_cosim model's sim_args, so Icarus could not open the compiled sequencer. At three corners the search transient then ran its whole 2.2 us with no logic, about 30 minutes of CPU each, and failed for want of done. At ss_cold the ngspice process stopped after its operating point in a futex wait with the Icarus thread and used no CPU for 18 minutes, until it was ended by hand. The search bench now copies the compiled file into the folder where its deck runs, and the model names it there without a path. The mode-change record includes the same view but is run by signoff in a folder of its own, where no compiled file is placed, so ``make modes`` cannot run until it gets the same copy step.
+The first ``.ci/run`` with the settle count of 8 ran from a folder whose name held capital letters, and ngspice lowercased the path in the d_cosim model's sim_args, so Icarus could not open the compiled sequencer. At three corners the search transient then ran its whole 2.2 us with no logic, about 30 minutes of CPU each, and failed for want of done. At ss_cold the ngspice process stopped after its operating point in a futex wait with the Icarus thread and used no CPU for 18 minutes, until it was ended by hand. The search bench now copies the compiled file into the folder where its deck runs, and the model names it there without a path. The mode-change record includes the same view but is run by signoff in a folder of its own, where no compiled file is placed, so ``make modes`` could not run until it got the same copy step; it is now a command bench that copies the file beside each case's deck.
 
 Detector record with the tone injected
 ---------------------------------------
@@ -331,7 +331,7 @@ The detector record first ran the injected tone with the rig's -30 dBm RF tone s
 Time step of the search bench
 -----------------------------
 
-The search transient took about 30 minutes of CPU a corner extracted, and held CI near an hour. Its time step was not set by the circuit: once a code model is in the circuit (here the sequencer's d_cosim and its bridges), ngspice cuts the step control's trtol from its default of 7 to 1 for the whole circuit, so every analog node was held to a seventh of the truncation error that the other benches allow. Over the first 40 ns at tt, extracted, the run took 5834 time points with trtol at 1 and a 10 ps limit, and 2912 with trtol back at 7 and a 20 ps limit (31 steps a LO period), 2.4 times fewer; the KLU solver took another fifth off the time of each point. The search, mode-change and detector benches now set trtol back to 7 with ngspice's xtrtol variable and use KLU. The code-step record, which has no code model, already ran at 7. On the whole search bench at tt, extracted, the CPU time fell from 2233 s to 1060 s (``signoff sim signoff/murmix.toml search --corner tt``, before and after). Both runs found the trimmed code 3 in 89 clocks; the readings moved by -8.6 to +4.8 mV between them, and the gap between the two lowest codes, 3 and 4, was 4.0 mV at trtol 1 and 6.7 mV at 7.
+The search transient took about 30 minutes of CPU a corner extracted, and held CI near an hour. Its time step was not set by the circuit: once a code model is in the circuit (here the sequencer's d_cosim and its bridges), ngspice cuts the step control's trtol from its default of 7 to 1 for the whole circuit, so every analog node was held to a seventh of the truncation error that the other benches allow. Over the first 40 ns at tt, extracted, the run took 5834 time points with trtol at 1 and a 10 ps limit, and 2912 with trtol back at 7 and a 20 ps limit (31 steps a LO period), 2.4 times fewer; the KLU solver took another fifth off the time of each point. The search, mode-change and detector benches now set trtol back to 7 with ngspice's xtrtol variable and use KLU. The code-step record, which has no code model, already ran at 7. On the whole search bench at tt, extracted, the CPU time fell from 2233 s to 1060 s (``signoff sim signoff/murmix.toml search --corner tt``, before and after). Both runs found the trimmed code 3 in 89 clocks; the readings moved by -8.6 to +4.8 mV between them, and the gap between the two lowest codes, 3 and 4, was 4.0 mV at trtol 1 and 6.7 mV at 7. With this step control, the trimmed code's conversion run beside the search transient, the tone check below and the drawn core's configuration run beside the whole circuit's, ``.ci/run`` on a clean clone took 38 minutes on 8 cores, against 55 before and the 30 that CI aims at; the search bench remains its long pole (open items).
 
 Search with no tone
 -------------------
