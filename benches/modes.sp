@@ -36,8 +36,8 @@ save v(done) v(late) v(code_q0) v(code_q1) v(code_q2) v(xdut.tone_en) v(xdut.det
 + v(if_p) v(if_n)
 
 * run length: the whole search, 100 ns past the event while the first visit's code is on, or up to
-* the first compare of the pins' code with the tone. the step
-* control keeps the trtol of 7 that ngspice would cut to 1 for the code models, as in the search bench
+* the first compare of the pins' code with the tone. the step control keeps the trtol of 7 that
+* ngspice would cut to 1 for the code models, as in the search bench
 set xtrtol=7
 if case = 1
   stop when v(late) > 1.4

@@ -1,11 +1,10 @@
 import os
-import shutil
 from pathlib import Path
 
 from model import deck
 
 from .bench import BenchError, check_log, main
-from .search import value
+from .search import place_sequencer, value, with_param
 
 BENCH = deck.ROOT / "benches" / "modes.sp"
 CELLS = deck.CELLS
@@ -25,21 +24,18 @@ def with_case(case: int, text: str) -> str:
     body = text.rstrip()
     if not body.lower().endswith(".end"):
         raise BenchError("the mode deck does not end in .end")
-    return f"{body[:-4].rstrip()}\n.param case={case}\n.end\n"
+    return with_param("case", case, body)
 
 
 def simulate(folder: Path) -> None:
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    compiled = deck.ROOT / "build" / "rtl" / "murmix_search"
-    if not compiled.is_file():
-        raise BenchError(f"{compiled} is missing: run make rtl")
-    # one ngspice process a case, since icarus runs once in a process; the compiled sequencer sits
-    # beside each deck, since ngspice lowercases the path that names it
+    # one ngspice process a case, since icarus runs once in a process, each with the compiled
+    # sequencer beside its deck
     for case in PRINTED:
         run = folder / f"case{case}"
         run.mkdir(exist_ok=True)
-        shutil.copy(compiled, run / "murmix_search")
+        place_sequencer(run)
         deck.run(deck.build(BENCH, run, CELLS, header, netlist, lambda text, case=case: with_case(case, text)),
                  minutes=30)
     (folder / "modes.log").write_text("".join((folder / f"case{case}" / "modes.log").read_text() for case in PRINTED))

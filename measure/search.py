@@ -42,8 +42,21 @@ def with_code(code: int, text: str, *swaps: tuple[str, str]) -> str:
         if text.count(old) != 1:
             raise BenchError(f"the deck does not hold '{old}' exactly once")
         text = text.replace(old, new)
+    return with_param("code", code, text)
+
+
+def with_param(name: str, value, text: str) -> str:
+    """The deck text with one parameter set ahead of the final .end, where it overrides the deck's own."""
     body = re.sub(r"(?im)^\s*\.end\s*\Z", "", text.rstrip()).rstrip()
-    return f"{body}\n.param code={code}\n.end\n"
+    return f"{body}\n.param {name}={value}\n.end\n"
+
+
+def place_sequencer(folder: Path) -> None:
+    """The compiled sequencer copied beside a deck, since ngspice lowercases the path that names it."""
+    compiled = deck.ROOT / "build" / "rtl" / "murmix_search"
+    if not compiled.is_file():
+        raise BenchError(f"{compiled} is missing: run make rtl")
+    shutil.copy(compiled, folder / "murmix_search")
 
 
 def image_rejection_db(log: Path) -> float:
@@ -68,12 +81,8 @@ def simulate(folder: Path) -> None:
     trim = int(round(value(trim_log, "code", "trim log")))
     start = trim ^ 4
 
-    # the search from the trimmed code with bit 2 inverted on the pins, with the compiled sequencer
-    # beside the deck, since ngspice lowercases the path that names it
-    compiled = deck.ROOT / "build" / "rtl" / "murmix_search"
-    if not compiled.is_file():
-        raise BenchError(f"{compiled} is missing: run make rtl")
-    shutil.copy(compiled, folder / "murmix_search")
+    # the search from the trimmed code with bit 2 inverted on the pins
+    place_sequencer(folder)
     search = deck.build(BENCHES / "search.sp", folder, CELLS, header, netlist,
                         lambda text: with_code(start, text))
 
