@@ -26,12 +26,20 @@ XRr sense vss vss sky130_fd_pr__res_high_po w=0.35 l=27.5
 XMr3 bias_r bias_r vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMr4 loop bias_r vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* start-up: a weak pull-up on kick turns both references on until bias_n takes kick back down.
-* the pull-up is 4 um long because the 20 um pfet has no valid model at the ss corner
+* start-up of the constant-gm reference: a weak pull-up on kick turns it on until bias_n takes
+* kick back down. the pull-up is 4 um long because the 20 um pfet has no valid model at the ss corner
 XMk1 kick enable_b vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMk2 kick bias_n vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMk3 bias_p kick vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk4 bias_r kick vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up of the offset reference. it cannot conduct below about 1.3 V of supply, long after
+* bias_n is up, so it has its own kick into loop, held until XMk5, a copy of XMr3, carries the
+* reference's own current. sense cannot release it, since at ss_cold the reference runs with
+* XMr1 off and sense below an nfet threshold. XMk6 is 8 um long, so XMk5 beats it more than
+* twice over at every corner; 20 um fails to converge from zero at the ss corner
+XMk4 loop kick_r vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk5 kick_r bias_r vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMk6 kick_r det_en vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * off state: pfet gates high, nfet gates and det low
 XMo1 bias_p det_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,6 +52,7 @@ XMo7 kick enable_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.
 XMo8 sum enable_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMo9 filter enable_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMo10 det enable_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo11 kick_r det_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first stage, 80 uA. the input pair is small for 8.5 fF on each if pin, which keeps this
 * stage's gain near 2; pfet because the if pins sit at 0.32 V at ss_cold
