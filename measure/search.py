@@ -90,7 +90,9 @@ def simulate(folder: Path) -> None:
     # the search's for its first minutes, which takes it off the end of the bench
     with ThreadPoolExecutor(1) as pool:
         trimmed = pool.submit(conversion, folder, "trimmed", trim, header, netlist)
-        search_log = deck.run(search, minutes=40)
+        # a guard against a hung run, not a time budget: on some 8-core machines the transient alone
+        # takes 35 minutes of CPU at tt, and more beside the rest of signoff
+        search_log = deck.run(search, minutes=90)
         (folder / "search.txt").write_text(search_log)
         found = int(round(value(search_log, "code", "search log")))
         if found != trim:
