@@ -183,6 +183,9 @@ A reset or search falling during a run returns the pins' code with the tone off 
    * - Detector supply with det_en low
      - at most 0.00015 uA
      - the same, row detect_off
+   * - Detector start-up from supply and det_en ramps, with no input
+     - supply current within 0.00004 % and det within 0.0001 mV of the operating point
+     - the same, rows detect_start_current and detect_start_det
    * - Hold movement over 16 swaps
      - 0.032 to 0.069 mV
      - the same, row decide_hold

@@ -306,7 +306,16 @@ Four mismatch samples at tt, run by hand on the schematic, kept the slope above 
 Detector start-up against the first held reading
 ------------------------------------------------
 
-With the sequencer's warm-up at 4 clocks the first reading is held 120 ns after det_en rises. The first detector had not started by then at ss_cold, so the held reading of the pins' code was 94.8 mV against 212 to 271 mV for the others, and the search kept the pins' code, four codes from the trim (``signoff sim signoff/murmix.toml search --corner ss_cold``, extracted). The present detector starts within 80 to 134 ns, and the injector's duty loop within 60 ns, so the warm-up is 8 clocks, and the first reading is held 200 ns after det_en.
+With the sequencer's warm-up at 4 clocks the first reading is held 120 ns after det_en rises. The first detector had not started by then at ss_cold, so the held reading of the pins' code was 94.8 mV against 212 to 271 mV for the others, and the search kept the pins' code, four codes from the trim (``signoff sim signoff/murmix.toml search --corner ss_cold``, extracted). The present detector starts within 79 to 133 ns of a 100 ps det_en edge (``signoff sim signoff/murmix.toml detect --corner C --schematic``, figure startup_ns), and the injector's duty loop within 60 ns, so the warm-up is 8 clocks, and the first reading is held 200 ns after det_en.
+
+Detector start-up from a supply ramp
+------------------------------------
+
+The detector's offset reference (XMr1 to XMr4 over XRr) first shared the constant-gm reference's kick, which bias_n releases. On a slow supply ramp with det_en high, bias_n comes up at 0.9 to 1.0 V of supply and releases the kick, but the offset reference cannot conduct below about 1.3 V, and nothing started it later. With a slow det_en on a settled supply, XMo3 still held bias_r up when the kick was released. The stuck reference carries no current, so the 65 uA that it should take off the mirror stays in det. The detect_start bench (detector alone, no input, supply from 0 over 1 ns and 5 us with det_en following, det_en rising in 100 ps at 1.0, 1.3 and 1.5 V of the 5 us ramp, det_en over 1 us on a settled supply) read the former circuit's supply current 70.4, 66.5, 52.9 and 77.5 % above its operating point, and det 630, 437, 548 and 678 mV above, at tt, ss_cold, ss_hot and ff_cold (``signoff sim signoff/murmix.toml detect_start --corner C``, schematic). Each of those searches would have read every code 0.44 to 0.68 V high.
+
+The first fix gave the offset reference its own kick node, pulling bias_r down and released by an nfet on sense. A strong pull-down clamped bias_r next to sense and latched at tt. A weak one latched at ss_cold in the operating point itself, with det at 0 against 48.7 mV, because at ss_cold the reference runs with XMr1 off and sense at 0.43 V, below an nfet threshold. The bench passed that circuit, since every case agreed with the latched operating point, and the fault was seen only against the former circuit's operating point.
+
+The kick now drives loop (XMk4), and its gate kick_r is pulled low by a weak nfet while det_en is high and pulled back high by XMk5, a copy of XMr3. XMr3 carries only the current that XMr2 takes into XRr, so the kick holds until the reference carries its own current, at any supply and however slowly det_en rises. Every case now ends within 0.00004 % and 0.0001 mV of the operating point at every corner, and the detector's operating point, slope, settling and off current are unchanged to the printed digits. The pull-down costs 3.8 to 12.5 uA of supply, under half of the copy's current at every corner. At 20 um long instead of 8 it failed to converge from zero at the ss corners.
 
 The injector without a tone
 ---------------------------

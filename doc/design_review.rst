@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut. T1 to T7 came from a review of the image-rejection redesign, and their figures are those of that design. N1 to N5 came from a review of the noise repair, and I1 to I3 from an independent review of the IF stage that the noise repair changed, worked on the schematic. Their figures are those of the current design. The figures of R1 to D3 are those of the first design. S1 to S5 came from the review of the start-up search, and their figures are those of the search's blocks as built.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and found the faults below, each with its failing case. The plan was then fixed, and each fix is covered by a test, a bench or a recorded run. A second reading of the plan later brought D1 and D2, which were checked by simulation on the first-cut circuit. D3 came from a transient sweep of the notch codes on the first cut. T1 to T7 came from a review of the image-rejection redesign, and their figures are those of that design. N1 to N5 came from a review of the noise repair, and I1 to I3 from an independent review of the IF stage that the noise repair changed, worked on the schematic. Their figures are those of the current design. The figures of R1 to D3 are those of the first design. S1 to S5 came from the review of the start-up search, and their figures are those of the search's blocks as built. S6 came from a supply-ramp run of the detector.
 
 Unless a line says otherwise, figures below come from the four core blocks extracted (capacitance only) with the IF stage and bias as schematic, made by the command named beside them. The records they cite are in the records document.
 
@@ -184,3 +184,8 @@ Unless a line says otherwise, figures below come from the four core blocks extra
      - serious
      - The pull-downs sit on the code pins in the top level, ahead of the logic.
      - tests/test_benches.py: tests/cases/code1_open.patch leaves code1 open with search low, and the trim refuses the bank at code 2. The case with a code pin at z in the logic bench's reset test belongs to the next step.
+   * - S6
+     - A slow supply ramp under det_en leaves the detector's offset reference off, and det reads 0.44 to 0.68 V high.
+     - minor
+     - Its own kick, released by a copy of its own current.
+     - Rows detect_start_current and detect_start_det.

@@ -666,6 +666,8 @@ S11 curves
 Start-up search
 ---------------
 
+The injector, detector-reading, code-step and mode-change records below were run before the detector's offset reference got its own start-up kick, and were not rerun after it. With the kick, the detector alone gives the same operating point, slope, settling and off current to the printed digits at every corner (``signoff sim signoff/murmix.toml detect --corner C --schematic``).
+
 Injected tone
 ~~~~~~~~~~~~~
 
