@@ -342,6 +342,11 @@ Time step of the search bench
 
 The search transient took about 30 minutes of CPU a corner extracted, and held CI near an hour. Its time step was not set by the circuit: once a code model is in the circuit (here the sequencer's d_cosim and its bridges), ngspice cuts the step control's trtol from its default of 7 to 1 for the whole circuit, so every analog node was held to a seventh of the truncation error that the other benches allow. Over the first 40 ns at tt, extracted, the run took 5834 time points with trtol at 1 and a 10 ps limit, and 2912 with trtol back at 7 and a 20 ps limit (31 steps a LO period), 2.4 times fewer; the KLU solver took another fifth off the time of each point. The search, mode-change and detector benches now set trtol back to 7 with ngspice's xtrtol variable and use KLU. The code-step record, which has no code model, already ran at 7. On the whole search bench at tt, extracted, the CPU time fell from 2233 s to 1060 s (``signoff sim signoff/murmix.toml search --corner tt``, before and after). Both runs found the trimmed code 3 in 89 clocks; the readings moved by -8.6 to +4.8 mV between them, and the gap between the two lowest codes, 3 and 4, was 4.0 mV at trtol 1 and 6.7 mV at 7. With this step control, the trimmed code's conversion run beside the search transient, the tone check below and the drawn core's configuration run beside the whole circuit's, ``.ci/run`` on a clean clone took 38 minutes on 8 cores, against 55 before and the 30 that CI aims at; the search bench remains its long pole (open items).
 
+Search time-out
+---------------
+
+The first ``.ci/run`` after the detector's start-up change stopped the search transient at every corner on the bench's own guard of 40 minutes, so the three search rows gave no value. The machine, not the circuit, had changed. The same search deck at tt, core extracted, took 143467 time points and 2097 s of CPU with the present detector and 143466 points and 2138 s with the former one, run side by side on one machine, against 1060 s on the machine of the earlier records. Both found code 3 with done at 2006.1 ns and read every code within 0.01 mV of each other. The guard only has to catch a hung run, so it is now 90 minutes, and the bench's own limit in signoff 120 minutes. With these, ``.ci/run`` on a clean clone passed in 102 minutes on that machine, with 2681 to 3764 s of CPU for the search bench at each corner (open items).
+
 Search with no tone
 -------------------
 

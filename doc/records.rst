@@ -851,7 +851,7 @@ Code step
 Search
 ~~~~~~
 
-``signoff sim signoff/murmix.toml search --corner tt,ss_cold,ss_hot,ff_cold``, core extracted, the same bench and figures as the search rows of ``signoff run signoff/murmix.toml``. Each corner runs the short AC trim, the search transient with the sequencer's RTL in the loop and the pins at the trimmed code with bit 2 inverted, and the conversion bench at the code found and at the trimmed code. The readings are those of det 10 ns before each compare, and the baseline that of det with the tone off, held before the tone check. At ff_cold codes 4 and 5 read 0.35 mV apart, within the decision error, and the search kept code 4, 0.13 dB below the trimmed code. The CPU time is that of the whole bench, with the two conversion runs one after the other; the bench now runs the trimmed code's conversion beside the search transient.
+Bench search in ``signoff run signoff/murmix.toml`` (from ``.ci/run``), core extracted, with the detector's start-up kick; ``signoff sim signoff/murmix.toml search --corner tt,ss_cold,ss_hot,ff_cold`` runs the same bench. Each corner runs the short AC trim, the search transient with the sequencer's RTL in the loop and the pins at the trimmed code with bit 2 inverted, and the conversion bench at the code found and at the trimmed code. The readings are those of det 10 ns before each compare, and the baseline that of det with the tone off, held before the tone check. At ff_cold codes 4 and 5 read 0.35 mV apart, within the decision error, and the search kept code 4, 0.13 dB below the trimmed code. The CPU time is that of the whole bench, with the trimmed code's conversion beside the search transient and, at ff_cold, the found code's after it, on an 8-core machine that runs the search transient about half as fast as the one of the earlier records, beside the rest of signoff.
 
 .. list-table::
    :header-rows: 1
@@ -893,9 +893,9 @@ Search
      - 105
      - 103
    * - baseline, no tone (mV)
-     - 22.55
-     - 48.06
-     - 102.46
+     - 22.56
+     - 48.19
+     - 102.48
      - 0.58
    * - det at code 0 (mV)
      - 516.9
@@ -938,10 +938,10 @@ Search
      - 512.0
      - 418.0
    * - CPU of the bench (s)
-     - 1138
-     - 1114
-     - 1147
-     - 1469
+     - 2781
+     - 2681
+     - 2770
+     - 3764
 
 Mode changes
 ~~~~~~~~~~~~

@@ -50,9 +50,9 @@ Figures from `signoff run signoff/murmix.toml` (extracted: the four core blocks 
 | Input third-order intercept | | -9.7 dBm | -9.9 dBm at ff_cold | twotone, `make linearity` |
 | Input 1 dB compression | | -18.6 dBm | -19.0 dBm at ff_cold | compression, `make linearity` |
 
-The rows above the start-up search predate its blocks. With them attached and off, the ``.ci/run`` of the present design met every earlier row: worst gain 15.10 dB and noise estimate 11.35 dB at ss_hot, image rejection 20.87 dB at ss_cold, S11 at the trimmed code -13.35 dB at ff_cold (-9.8 dB at code 0), IF bandwidth 723.9 MHz at ss_hot, and the worst LO line 34.0 dB over 30 samples at tt. The search's own block rows were met there too: detector slope at least 22.0 mV/dB (ss_cold), detector settling at most 33.8 ns (ss_hot), detector off current at most 0.00015 uA, hold movement over 16 swaps at most 0.069 mV (ss_cold), and decision error at most 3.23 mV over 30 samples at tt, all on the schematic, since these blocks are not drawn.
+The rows above the start-up search predate its blocks. With them attached and off, the ``.ci/run`` of the present design met every earlier row: worst gain 15.10 dB and noise estimate 11.35 dB at ss_hot, image rejection 20.87 dB at ss_cold, S11 at the trimmed code -13.35 dB at ff_cold (-9.8 dB at code 0), IF bandwidth 723.9 MHz at ss_hot, and the worst LO line 34.0 dB over 30 samples at tt. The search's own block rows were met there too: detector slope at least 22.0 mV/dB (ss_cold), detector settling at most 33.8 ns (ss_hot), detector off current at most 0.00015 uA, detector start-up from supply and det_en ramps within 0.00004 % of its operating point's supply current and 0.0001 mV of its det (ss_hot), hold movement over 16 swaps at most 0.069 mV (ss_cold), and decision error at most 3.23 mV over 30 samples at tt, all on the schematic, since these blocks are not drawn.
 
-The start-up search (datasheet, start-up search) runs on transistors with its sequencer's RTL in ngspice's d_cosim under Icarus. Started four codes from the trim, it found the trimmed code at tt, ss_cold and ss_hot, and at ff_cold the next code, 0.13 dB lower, in 101 to 105 clocks of 50 MHz (`signoff sim signoff/murmix.toml search --corner tt,ss_cold,ss_hot,ff_cold`, extracted). With no tone it keeps the pins' code, since the sequencer checks the tone against a no-tone baseline first (`make modes`). The search bench takes 1114 to 1469 s of CPU a corner, and holds CI at 38 minutes on 8 cores, above the 30 it aims at (signoff/pending).
+The start-up search (datasheet, start-up search) runs on transistors with its sequencer's RTL in ngspice's d_cosim under Icarus. Started four codes from the trim, it found the trimmed code at tt, ss_cold and ss_hot, and at ff_cold the next code, 0.13 dB lower, in 101 to 105 clocks of 50 MHz (`signoff sim signoff/murmix.toml search --corner tt,ss_cold,ss_hot,ff_cold`, extracted). With no tone it keeps the pins' code, since the sequencer checks the tone against a no-tone baseline first (`make modes`). The search bench took 2681 to 3764 s of CPU a corner in the last ``.ci/run``, and held CI at 102 minutes on an 8-core machine that runs it about half as fast as the earlier one, above the 30 it aims at (signoff/pending).
 
 The noise estimate takes the front end's noise at 2.0 GHz once and at 1.2 GHz through the image conversion gain, averages the quad and IF stage over 16 phases of the LO cycle, and takes the source at 290 K. The design keeps the image-rejection redesign's notch and brings the noise back under the 12 dB stretch row at every corner: switches of 20 um at l = 0.3 for less flicker noise and more gain, the LO common mode about 0.08 V lower for headroom at the LO peak, and an IF load of about 750 ohm whose load node is bootstrapped from its follower, so that the resistor ahead of the followers could fall to a third with the IF band widened. The targets of this step and of the two designs before it are compared in doc/records.rst, with the trials in the design notes. The gain spread between tt and ss_hot (2.1 dB against a 1.4 dB target) and S11 at code 0 at ff_cold (-9.4 dB against -10 dB) are the targets still missed.
 
